@@ -1,5 +1,5 @@
 * tidysine core: X and Y sine networks
-.subckt core VDD VSS VBP VBN VCMB VCTL XL XR XCA XCB YCA YCB
+.subckt core VDD VSS VBP VBPC VBN VCMB VCTL XL XR XCA XCB YCA YCB
 
 * X string, node 1 is XL and node 6 is XR
 xrx1 XL xn2 VSS rsil w=1u l=436u  ; R = 3.0k rsil, E_B = I*R = 75 mV
@@ -12,11 +12,15 @@ xrx5 xn5 XR VSS rsil w=1u l=436u  ; R
 xrtxl XL VCMB VSS rsil w=1u l=4360u ; R_T = 10 R, sets the string common mode
 xrtxr XR VCMB VSS rsil w=1u l=4360u ; R_T = 10 R, sets the string common mode
 
-* X string sources, I each at the inner nodes
-xmsx2 xn2 VBP VDD VDD sg13_hv_pmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u ; I = 25 uA, contract unit
-xmsx3 xn3 VBP VDD VDD sg13_hv_pmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u ; I
-xmsx4 xn4 VBP VDD VDD sg13_hv_pmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u ; I
-xmsx5 xn5 VBP VDD VDD sg13_hv_pmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u ; I
+* X string sources, I each at the inner nodes, cascoded
+xmsx2 xc2 VBP VDD VDD sg13_hv_pmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u ; I = 25 uA, contract unit
+xmcx2 xn2 VBPC xc2 VDD sg13_hv_pmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u ; cascode, V_SD of the source equals its reference's
+xmsx3 xc3 VBP VDD VDD sg13_hv_pmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u ; I
+xmcx3 xn3 VBPC xc3 VDD sg13_hv_pmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u ; cascode, V_SD of the source equals its reference's
+xmsx4 xc4 VBP VDD VDD sg13_hv_pmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u ; I
+xmcx4 xn4 VBPC xc4 VDD sg13_hv_pmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u ; cascode, V_SD of the source equals its reference's
+xmsx5 xc5 VBP VDD VDD sg13_hv_pmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u ; I
+xmcx5 xn5 VBPC xc5 VDD sg13_hv_pmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u ; cascode, V_SD of the source equals its reference's
 
 * X network, two separate units a position so their mismatch averages
 xqx1a XCA XL xe VSS npn13G2  ; position 1, odd collectors to XCA
@@ -46,11 +50,15 @@ xry5 yn5 YR VSS rsil w=1u l=436u
 xrtyl YL VCMB VSS rsil w=1u l=4360u ; R_T = 10 R, sets the string common mode
 xrtyr YR VCMB VSS rsil w=1u l=4360u ; R_T = 10 R, sets the string common mode
 
-* Y string sources
-xmsy2 yn2 VBP VDD VDD sg13_hv_pmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u ; I
-xmsy3 yn3 VBP VDD VDD sg13_hv_pmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u ; I
-xmsy4 yn4 VBP VDD VDD sg13_hv_pmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u ; I
-xmsy5 yn5 VBP VDD VDD sg13_hv_pmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u ; I
+* Y string sources, cascoded
+xmsy2 yc2 VBP VDD VDD sg13_hv_pmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u ; I
+xmcy2 yn2 VBPC yc2 VDD sg13_hv_pmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u ; cascode, V_SD of the source equals its reference's
+xmsy3 yc3 VBP VDD VDD sg13_hv_pmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u ; I
+xmcy3 yn3 VBPC yc3 VDD sg13_hv_pmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u ; cascode, V_SD of the source equals its reference's
+xmsy4 yc4 VBP VDD VDD sg13_hv_pmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u ; I
+xmcy4 yn4 VBPC yc4 VDD sg13_hv_pmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u ; cascode, V_SD of the source equals its reference's
+xmsy5 yc5 VBP VDD VDD sg13_hv_pmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u ; I
+xmcy5 yn5 VBPC yc5 VDD sg13_hv_pmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u ; cascode, V_SD of the source equals its reference's
 
 * Y end sinks, 2I + dY and 2I - dY with dY = 5/8 I, so E_x = dY * 4R = 2.5 E_B (90 deg)
 xmyl YL VBN VSS VSS sg13_hv_nmos w=4u l=4u ng=1 m=21 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 21 units of I/8

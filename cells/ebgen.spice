@@ -1,5 +1,5 @@
 * tidysine E_B bias generator
-.subckt ebgen VDD VSS VDDD VREF EN_H ENB_H VBP VBN VBPP VBNP VCASP VCMB VCMI RUT RUB BIAS_OK VDDD_OK S1_OUT S1_IN S2_OUT S2_IN
+.subckt ebgen VDD VSS VDDD VREF EN_H ENB_H VBP VBPC VBN VBPP VBNP VCASP VCMB VCMI RUT RUB BIAS_OK VDDD_OK S1_OUT S1_IN S2_OUT S2_IN
 
 * Enable only with VDDD present, EN_H high and ENB_H low
 xvd1 vddd_low VDDD VDD VDD sg13_hv_pmos w=0.5u l=100u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; weak pull-up, 0.15 uA with VDDD up
@@ -29,7 +29,10 @@ xru RUT VSS VSS rsil w=1u l=436u ; R_u, one 3.0k string unit
 xrub RUB VSS VSS rsil w=20u l=1u ; strap, carries only the test-bus load
 xrx rux RUT VSS rsil w=1u l=54u ; R_x, 0.38k
 xms1 VBP S1_IN rux VSS sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; follower, 25 uA
-xmbp VBP VBP VDD VDD sg13_hv_pmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u ; VBP unit
+xmbp bp_casc VBP VDD VDD sg13_hv_pmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u ; VBP unit
+xmbpc VBP VBPC bp_casc VDD sg13_hv_pmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u ; cascoded as the string sources, so it works at their V_SD
+xpcd VBPC VBPC VDD VDD sg13_hv_pmos w=0.4u l=2u ng=1 as=0.14p ad=0.14p ps=1.48u pd=1.48u ; five times the unit's density, V_SG plus about 0.3 V
+xpcn VBPC VBN VSS VSS sg13_hv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; VBN unit, I/8
 xa1t tail_i VBPP VDD VDD sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; I_P/20, biased while I is zero
 xa1a ota_i_mir RUT tail_i VDD sg13_hv_pmos w=20u l=4u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u ; low offset at 75 mV, bulk at VDD for head-room
 xa1b ota_i_out tap_i tail_i VDD sg13_hv_pmos w=20u l=4u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u ; input pair
@@ -131,6 +134,7 @@ xok6 BIAS_OK vref_low VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps
 xpd1 VBP enable VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; switch
 xpd2 VBPP enable VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; switch
 xpd3 VCASP enable VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; switch
+xpd11 VBPC enable VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; switch
 xpd4 VBN enable_bar VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; switch
 xpd5 VBNP enable_bar VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; switch
 xpd6 S1_OUT enable_bar VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; switch
@@ -141,6 +145,7 @@ xpd10 kp_out enable_bar VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p 
 
 * Estimate the wire loads
 xcw1 VBP VSS cparasitic c=100f
+xcw9 VBPC VSS cparasitic c=100f
 xcw2 VBN VSS cparasitic c=200f
 xcw3 VBPP VSS cparasitic c=200f
 xcw4 VBNP VSS cparasitic c=100f

@@ -13,12 +13,12 @@
 .subckt tidysine_blocks VDD VSS VDDD VREF INP INN OUTP OUTN TBUSP TBUSN BIAS_EN TE0 TE1 TE2 TE3 BIAS_OK_L VDDD_OK_L VCTL_AMP VCTL
 
 * Bias
-xebgen VDD VSS VDDD VREF EN_H ENB_H VBP VBN VBPP VBNP VCASP VCMB VCMI RUT RUB BIAS_OK VDDD_OK S1 S1 S2 S2 ebgen
+xebgen VDD VSS VDDD VREF EN_H ENB_H VBP VBPC VBN VBPP VBNP VCASP VCMB VCMI RUT RUB BIAS_OK VDDD_OK S1 S1 S2 S2 ebgen
 
 * Angle path
 xattenuator INP INN VCMI A B VSS attenuator
 xvtoi A B XL XR VBN VSS vtoi
-xcore VDD VSS VBP VBN VCMB VCTL XL XR XCA XCB YCA YCB core
+xcore VDD VSS VBP VBPC VBN VCMB VCTL XL XR XCA XCB YCA YCB core
 
 * Output path
 xivconv VDD VSS VBPP VCASP VCTL XCA XCB XA XB ivconv

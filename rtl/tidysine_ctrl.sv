@@ -9,6 +9,7 @@ module tidysine_ctrl (
     input  logic       test,
     input  logic [1:0] tsel,
     input  logic       bias_ok,
+    input  logic       vddd_ok,
     output logic       bias_en,
     output logic [3:0] te,
     output logic       ready
@@ -24,10 +25,12 @@ module tidysine_ctrl (
     logic [1:0]  tsel_last;
     logic [1:0]  channel;
     logic [10:0] ok_count;
+    logic        count_clear_n;
 
     // Synchronise the reset release
-    // PD joins the pin reset ahead of the synchroniser, so it clears every flop with CLK stopped.
-    assign async_clear_n = rst_n & ~pd;
+    // PD and VDDD_OK join the pin reset ahead of the synchroniser, so they clear every flop with CLK
+    // stopped. VDDD_OK is low until VDD is up, which resets the logic when RST_N is tied high.
+    assign async_clear_n = rst_n & ~pd & vddd_ok;
 
     always_ff @(posedge clk or negedge async_clear_n)
         if (!async_clear_n) reset_sync <= 2'b00;
@@ -55,9 +58,12 @@ module tidysine_ctrl (
         end
 
     // Count cycles of bias_ok
-    // Bit 10 is READY and holds the count, so READY rises after exactly 1024 clocks.
-    always_ff @(posedge clk or negedge core_reset_n)
-        if (!core_reset_n)                     ok_count <= '0;
+    // Bit 10 is READY and holds the count, so READY rises after exactly 1024 clocks. A low BIAS_OK
+    // clears the count without a clock; the count is zero when it is released, so no flop moves then.
+    assign count_clear_n = core_reset_n & bias_ok;
+
+    always_ff @(posedge clk or negedge count_clear_n)
+        if (!count_clear_n)                    ok_count <= '0;
         else if (!bias_ok_sync[1] || !bias_en) ok_count <= '0;
         else if (!ok_count[10])                ok_count <= ok_count + 11'd1;
 

@@ -60,6 +60,7 @@ def measure(path):
     settled = {name: values[record["time"] >= start] for name, values in record.items()}
     results = figures(grid, curve) | headroom(settled)
     results["sweep_difference_pct"] = float(100 * np.max(np.abs(difference)) / results["fit_amplitude_v"])
+    results["angle_scale_error_pct"] = float(100 * abs(results["fit_scale"] - 1))
     return results
 
 
