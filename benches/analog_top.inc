@@ -1,7 +1,7 @@
 * tidysine analog top at its operating point, shared by the conformance and test-bus benches
 * The deck defines the sources vangle (node angle, 10 mV/deg) and vte0src (node te0src).
 .include ../cells/tidysine_analog.spice
-.param vdd=3.3 vddd=1.2
+.param vcm_in=1.5
 .options method=gear reltol=1e-4
 
 * Supplies, the bandgap and the driver's common mode
@@ -9,7 +9,7 @@ vvdd VDD 0 {vdd}
 vvddd VDDD 0 {vddd}
 vrefsrc refsrc 0 1.2
 rref refsrc VREF 1k
-vcm cm 0 1.5
+vcm cm 0 {vcm_in}
 
 * Angle through the driver's 1 kOhm a line
 einp inpsrc 0 vol='v(cm)*(1 + v(angle)/3)'

@@ -1,95 +1,76 @@
 tidysine loop_ac: amplitude loop gain at VCTL, normal mode and test channel 2
 .include ../cells/tidysine_analog.spice
-.param vdd=3.3 vddd=1.2
+.param vcm_in=1.5
 .options method=gear reltol=1e-4
 
-* Supplies
-vvdd VDD 0 {vdd}
-vvddd VDDD 0 {vddd}
-
-* Reference through the bandgap's 1 kOhm
-vrefsrc refsrc 0 1.2
+* One copy of the IP with its own source impedances, loads and probe nodes
+.subckt loop_copy VDD VDDD refsrc insrc ensrc te2src vctl_amp vctl_tail
 rref refsrc VREF 1k
-
-* Angle held at 0 deg through the driver's 1 kOhm a line
-vinsrc insrc 0 1.5
 rinp insrc INP 1k
 rinn insrc INN 1k
-
-* Logic levels
-venable ensrc 0 {vddd}
 renable ensrc BIAS_EN 1k
-vte2src te2src 0 0
 rte2 te2src TE2 1k
 rte0 TE0 0 1k
 rte1 TE1 0 1k
 rte3 TE3 0 1k
-vlevel level 0 {vddd}
-rlevel level 0 1meg
-
 xdut VDD 0 VDDD VREF INP INN OUTP OUTN TBUSP TBUSN BIAS_EN TE0 TE1 TE2 TE3 BIAS_OK_L VDDD_OK_L vctl_amp vctl_tail tidysine_blocks
-
-* Double-injection probe between the amplifier and the tail gates
-vprobe vctl_tail vctl_amp dc 0 ac 0
-iprobe 0 vctl_tail dc 0 ac 0
-
-* Output load and test-bus meter
 rload OUTP OUTN 10k
 cload OUTP OUTN 5p
 rmeterp TBUSP 0 10meg
 cmeterp TBUSP 0 10p
 rmetern TBUSN 0 10meg
 cmetern TBUSN 0 10p
+.ends loop_copy
+
+* Supplies, the bandgap, the angle held at 0 deg and the logic levels
+vvdd VDD 0 {vdd}
+vvddd VDDD 0 {vddd}
+vrefsrc refsrc 0 1.2
+vinsrc insrc 0 {vcm_in}
+venable ensrc 0 {vddd}
+vtestlow testlow 0 0
+vtesthigh testhigh 0 {vddd}
+
+* Four copies share one operating point: normal and test mode, each probed by voltage and by current
+* Tian's probe needs both injections on the same loop. Identical copies, each taking one injection in
+* the same AC run, replace the four separate analyses and their four operating-point searches.
+xnormv VDD VDDD refsrc insrc ensrc testlow amp_nv tail_nv loop_copy
+vprobe_nv tail_nv amp_nv dc 0 ac 1
+xnormi VDD VDDD refsrc insrc ensrc testlow amp_ni tail_ni loop_copy
+vprobe_ni tail_ni amp_ni dc 0 ac 0
+iprobe_ni 0 tail_ni dc 0 ac 1
+xtestv VDD VDDD refsrc insrc ensrc testhigh amp_tv tail_tv loop_copy
+vprobe_tv tail_tv amp_tv dc 0 ac 1
+xtesti VDD VDDD refsrc insrc ensrc testhigh amp_ti tail_ti loop_copy
+vprobe_ti tail_ti amp_ti dc 0 ac 0
+iprobe_ti 0 tail_ti dc 0 ac 1
 
 .control
-* Find every operating point by a transient with the supplies ramped in 2 us: at slow_cold plain
+* Find the operating point by a transient with the supplies ramped in 2 us: at slow_cold plain
 * Newton iteration, gmin stepping and source stepping all end in NaN
 optran 1 0 0 2n 10u 2u
+ac dec 40 100 1g
 
-* Normal mode
-alter vprobe acmag = 1
-alter iprobe acmag = 0
-ac dec 40 100 1g
-let tv = -v(vctl_amp)/v(vctl_tail)
-set voltage_plot = $curplot
-alter vprobe acmag = 0
-alter iprobe acmag = 1
-ac dec 40 100 1g
-let ti = i(vprobe)/(1 - i(vprobe))
-let tvi = {$voltage_plot}.tv
-let loop = (tvi*ti - 1)/(tvi + ti + 2)
-let loop_db = db(loop)
-let loop_deg = 180/pi*cph(loop)
-meas ac unity_hz_normal when loop_db=0 fall=1
-meas ac phase_normal find loop_deg at=unity_hz_normal
-meas ac dc_gain_normal find loop_db at=100
-set margin_normal = $&phase_normal
-set gain_normal = $&dc_gain_normal
+* Combine the two injections of each mode
+let tv_normal = -v(amp_nv)/v(tail_nv)
+let ti_normal = i(vprobe_ni)/(1 - i(vprobe_ni))
+let loop_normal = (tv_normal*ti_normal - 1)/(tv_normal + ti_normal + 2)
+let tv_test = -v(amp_tv)/v(tail_tv)
+let ti_test = i(vprobe_ti)/(1 - i(vprobe_ti))
+let loop_test = (tv_test*ti_test - 1)/(tv_test + ti_test + 2)
 
-* Test mode, channel 2 on the meter
-op
-let logic_high = v(level)
-alter vte2src dc = $&logic_high
-alter vprobe acmag = 1
-alter iprobe acmag = 0
-ac dec 40 100 1g
-let tv = -v(vctl_amp)/v(vctl_tail)
-set voltage_plot = $curplot
-alter vprobe acmag = 0
-alter iprobe acmag = 1
-ac dec 40 100 1g
-let ti = i(vprobe)/(1 - i(vprobe))
-let tvi = {$voltage_plot}.tv
-let loop = (tvi*ti - 1)/(tvi + ti + 2)
-let loop_db = db(loop)
-let loop_deg = 180/pi*cph(loop)
-meas ac unity_hz_test when loop_db=0 fall=1
-meas ac phase_test find loop_deg at=unity_hz_test
-meas ac dc_gain_test find loop_db at=100
-
-let phase_margin_normal_deg = 180 + $margin_normal
+* Read the margins
+let db_normal = db(loop_normal)
+let deg_normal = 180/pi*cph(loop_normal)
+let db_test = db(loop_test)
+let deg_test = 180/pi*cph(loop_test)
+meas ac unity_hz_normal when db_normal=0 fall=1
+meas ac phase_normal find deg_normal at=unity_hz_normal
+meas ac loop_gain_db find db_normal at=100
+meas ac unity_hz_test when db_test=0 fall=1
+meas ac phase_test find deg_test at=unity_hz_test
+let phase_margin_normal_deg = 180 + phase_normal
 let phase_margin_test_deg = 180 + phase_test
-let loop_gain_db = $gain_normal
 let phase_margin_deg = phase_margin_test_deg
 if phase_margin_normal_deg < phase_margin_test_deg
 let phase_margin_deg = phase_margin_normal_deg

@@ -1,9 +1,5 @@
 * outbuf loop gain and DC accuracy
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include ../cells/outbuf.spice
-.param vdd=3.3 vddd=1.2
 .options method=gear reltol=1e-4
 
 * supplies

@@ -101,3 +101,82 @@ in ``signoff/pending``.
        from resistors of the same geometry at the corner, and fails when either never arrives or
        BIAS_OK is low at the end.
      - row ebgen_startup
+   * - DR15
+     - The V-to-I pair's emitter resistance, about 9 % of R_deg, moves the angle scale: 90 deg of
+       the network falls at an input of 86.3 deg at slow_cold and 95.4 deg at fast_hot, and the
+       10 kHz output's harmonic distortion reaches -36.8 dB.
+     - serious
+     - ``vtoi`` is a servo V-to-I: an amplifier forces each NMOS follower's source to the
+       attenuator's tap, so dI = (v_a - v_b)/R_deg with R_deg of rsil alone.
+     - project rows angle_scale (conformance, at most 1 %) and thd (top_tran, at most -50 dB)
+       at every corner; the supply crossings in ``doc/crossings.rst``
+   * - DR16
+     - At fast_hot with VDD at 3.0 V the conformance and test-bus benches found no operating
+       point, and three benches converged only through the transient fallback.
+     - serious
+     - See the design notes for the cause and the mend.
+     - the crossing runs in ``doc/crossings.rst``
+   * - DR17
+     - The order a channel sees (driver live, VDDD first, bias enabled during the VDD ramp) was
+       never simulated.
+     - serious
+     - The power-up states of the plan; the triangle runs from t = 0 in every whole-circuit
+       bench.
+     - bench powerup (project rows powerup_no_reference, powerup_bias_ok, powerup_vce) and
+       top_tran at every corner
+   * - DR18
+     - Before the tails conduct, the network collectors reached 1.82 to 2.97 V of V_CE with no
+       current, over the model's 1.6 V.
+     - serious
+     - The fold sources stay off and the collectors are held low until the tails run.
+     - project rows peak_vce (top_tran, whole run) and powerup_vce at every corner
+   * - DR19
+     - Three benches carried ``.lib`` lines with a machine path at tt, and every deck set its
+       own vdd and vddd.
+     - minor
+     - Decks take their models, vdd and vddd from the sign-off.
+     - every bench's ``run.sp``
+   * - DR20
+     - top_noref spent a whole-circuit run on READY with VREF at 0, and loop_ac ran five
+       operating-point searches.
+     - minor
+     - The VREF-absent case is a segment of powerup; loop_ac holds four copies of the IP that
+       share one operating point and one AC run.
+     - CI's own time, in the README
+   * - DR21
+     - With RST_N tied high and VDDD up first the logic never reset, and a BIAS_OK that fell with
+       CLK stopped left READY high.
+     - serious
+     - The level-shifted VDDD_OK clears the logic like RST_N, and a low BIAS_OK clears the count
+       and READY without a clock.
+     - bench powerup (RST_N high throughout); the logic bench and reset test are planned
+   * - DR22
+     - The vtoi servos and the VCMI and VCMB buffers are feedback amplifiers with no stability
+       row, and the VCMI load moves 4.3 times with the input common mode.
+     - serious
+     - vtoi_ac at +-180 deg and both input common modes; the buffers join ebgen_ac with their
+       real loads.
+     - project row vtoi_stability; row ebgen_stability
+   * - DR23
+     - Uncascoded string sources at a V_SD about 1.3 V from their reference's move the angle
+       scale by about 2.6 %, and with VDD.
+     - serious
+     - The string sources are cascoded from VBPC, and their reference in ``ebgen`` is cascoded
+       the same way, so both work at one V_SD.
+     - project row angle_scale at every corner and at 3.0 and 3.6 V (the supply crossings)
+   * - DR24
+     - With VCMI at 1.3 V the V-to-I followers keep only 0.235 V of V_DS at an input common
+       mode of 2.0 V, +180 deg and slow_cold.
+     - minor
+     - VCMI at about 0.6 V.
+     - the crossing runs at input common modes of 1.0 and 2.0 V
+   * - DR25
+     - Rows ordered X Y X Y are not common centroid.
+     - minor
+     - ABBA order for string units, sources and tails in the core's layout script.
+     - ``layout/core.py``, read; core_conformance on the extracted core
+   * - DR26
+     - BIAS_OK rested on two checks against levels made from VREF, which are 0 V without VREF.
+     - minor
+     - A VREF detector with its own threshold (first circuit).
+     - bench powerup, VREF-absent segment

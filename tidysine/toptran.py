@@ -26,6 +26,23 @@ def average(time, values, inside):
     return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2 / (t[-1] - t[0]))
 
 
+def thd_db(time, values, start, stop, samples=1024, highest=29):
+    """Total harmonic distortion of one period, harmonics 2 to highest against the fundamental, in dB.
+
+    The simulator's uneven steps are resampled onto a uniform grid of one whole period, so every
+    harmonic falls on its own bin.
+    """
+    if samples < 2 * (highest + 1):
+        raise MeasurementError(f"{samples} samples cannot resolve harmonic {highest}")
+    grid = start + (stop - start) * np.arange(samples) / samples
+    if grid[0] < time[0] or grid[-1] > time[-1]:
+        raise MeasurementError("the record does not cover the period")
+    spectrum = np.abs(np.fft.rfft(np.interp(grid, time, values))) ** 2
+    if spectrum[1] <= 0:
+        raise MeasurementError("the period has no fundamental")
+    return float(10 * np.log10(np.sum(spectrum[2:highest + 1]) / spectrum[1]))
+
+
 def ready_time(time, ready, supply, least):
     """When a logic output first crossed half its supply, once the supply is above least volts."""
     high = np.nonzero((ready > supply / 2) & (supply > least))[0]
@@ -53,6 +70,7 @@ def results(record):
     return {
         "sine_error_pct": fit.conformance_pct,
         "sine_amplitude_v": fit.amplitude_v,
+        "thd_db": thd_db(time, record["vout"], start, stop),
         "power_mw": 1e3 * average(time, power, inside),
         "ready_us": 1e6 * ready,
         "peak_ie_ua": 1e6 * float(tail_amps.max()),
