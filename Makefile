@@ -8,7 +8,7 @@ CORNER ?= tt
 BUILD := build
 CONFIG := signoff/tidysine.toml
 
-.PHONY: all rtl top test pytest signoff clean
+.PHONY: all rtl gds layout-png top test pytest signoff clean
 
 all: rtl
 
@@ -20,6 +20,14 @@ $(BUILD)/tidysine_ctrl.vvp: rtl/tidysine_ctrl.sv | $(BUILD)
 
 $(BUILD):
 	mkdir -p $@
+
+# Draw the core's layout; KLayout's IHP PCells give the MOS and poly resistor units
+gds:
+	$(PYTHON) layout/core.py
+
+# Picture of the core's layout for the documents
+layout-png: gds
+	$(PYTHON) layout/plot.py
 
 # Run the whole circuit from power-up at one corner and print its figures
 top: rtl

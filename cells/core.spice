@@ -83,12 +83,21 @@ xmty ye VCTL ys VSS sg13_hv_nmos w=40u l=4u ng=1 as=13.6p ad=13.6p ps=80.68u pd=
 xrsy1 ys VSS VSS rppd w=1u l=15.3u
 xrsy2 ys VSS VSS rppd w=1u l=15.3u
 
-* Wire loads
-xcw1 xe VSS cparasitic c=30f
-xcw2 ye VSS cparasitic c=30f
-xcw3 XCA VSS cparasitic c=40f
-xcw4 XCB VSS cparasitic c=40f
-xcw5 YCA VSS cparasitic c=40f
-xcw6 YCB VSS cparasitic c=40f
-xcw7 VCTL VSS cparasitic c=30f
+* Layout dummies, every terminal on a supply, so LVS drops them: one string segment at each end of
+* the resistor array, one bipolar unit at each row end, one source at each end of the PMOS row, one
+* unit at each end of the tail, sink and rppd rows. The string units are drawn as series segments.
+xrdum1 VSS VSS VSS rsil w=1u l=218u
+xrdum2 VSS VSS VSS rsil w=1u l=218u
+xqdum1 VSS VSS VSS VSS npn13G2
+xqdum2 VSS VSS VSS VSS npn13G2
+xqdum3 VSS VSS VSS VSS npn13G2
+xqdum4 VSS VSS VSS VSS npn13G2
+xmdum1 VDD VDD VDD VDD sg13_hv_pmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xmdum2 VDD VDD VDD VDD sg13_hv_pmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xmdum3 VSS VSS VSS VSS sg13_hv_nmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmdum4 VSS VSS VSS VSS sg13_hv_nmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmdum5 VSS VSS VSS VSS sg13_hv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmdum6 VSS VSS VSS VSS sg13_hv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xrdum3 VSS VSS VSS rppd w=1u l=15.3u
+xrdum4 VSS VSS VSS rppd w=1u l=15.3u
 .ends core
