@@ -120,7 +120,8 @@ class Tracks:
                     label(2, name, min(xs), self.y[name])
 
 
-# Build the PCell devices with KLayout, one device at a time
+# Build the PCell devices with KLayout, one device at a time. The kit is named here rather than taken from
+# PDK, which may name another kit in the shell.
 def pcell_devices():
     spec = {
         "string_segment": ["rsil", {"w": f"{STRING_W:g}u", "l": f"{STRING_L / SEGMENTS:g}u"}],
@@ -149,20 +150,20 @@ class Device:
 
     def __init__(self, cell):
         self.cell = cell
-        pins = sorted((polygon.bounding_box() for polygon in cell.polygons if (polygon.layer, polygon.datatype) == (8, 2)),
-                      key=lambda b: (b[0][0], b[0][1]))
-        gates = [polygon.bounding_box() for polygon in cell.polygons if (polygon.layer, polygon.datatype) == (5, 2)]
-        actives = [polygon.bounding_box() for polygon in cell.polygons if (polygon.layer, polygon.datatype) == ACTIV]
-        self.pins = pins
+        def shapes(layer):
+            return [polygon.bounding_box() for polygon in cell.polygons if (polygon.layer, polygon.datatype) == layer]
+
+        # Sort the pins left to right on a MOS unit, bottom to top on a resistor
+        gates = shapes((5, 2))
+        self.pins = sorted(shapes((8, 2)), key=lambda b: (b[0][0], b[0][1]) if gates else (b[0][1], b[0][0]))
         if gates:
             (gx0, gy0), (gx1, gy1) = gates[0]
             self.gate = (gx0, gx1, gy0, gy1)
-            (ax0, ay0), (ax1, ay1) = max(actives, key=lambda b: (b[1][0] - b[0][0]) * (b[1][1] - b[0][1]))
+            (ax0, ay0), (ax1, ay1) = max(shapes(ACTIV), key=lambda b: (b[1][0] - b[0][0]) * (b[1][1] - b[0][1]))
             self.width, self.height = ax1 - ax0, ay1 - ay0
         else:
-            pins.sort(key=lambda b: b[0][1])
-            (bx0, by0), (bx1, by1) = self.pins[-1]
-            self.width = bx1 + 0.02
+            (bx0, _), (bx1, _) = max(shapes(POLY), key=lambda b: b[1][0] - b[0][0])
+            self.width = bx1 - bx0
 
     def place(self, x, y):
         top.add(gdstk.Reference(self.cell, (snap(x), snap(y))))
@@ -184,7 +185,7 @@ class Mos(Device):
         box(METAL[1], centre - half, yc - 0.2, centre + half, yc + 0.2)
         contacts(centre - half + 0.06, yc - 0.08, centre + half - 0.06, yc + 0.08, pitch=0.36)
         return {"left": x + (left[0][0] + left[1][0]) / 2, "right": x + (right[0][0] + right[1][0]) / 2,
-                "gate": (centre, yc), "bottom": y, "top": y + self.height, "half": half}
+                "gate": (centre, yc), "bottom": y, "top": y + self.height}
 
 
 def ring(x0, y0, x1, y1, implant, width=1.0):
@@ -210,7 +211,7 @@ def main():
     source, cascode = Mos(devices["source"]), Mos(devices["cascode"])
     tail, sink = Mos(devices["tail"]), Mos(devices["sink"])
 
-    # Block outline: the substrate ring's inner edge
+    # Size the block from the string array
     assert SEGMENTS % 2 == 0, "string taps must all fall on the bottom joins"
     units = 2 * TERMINATION_UNITS + 5
     slots = 2 * units * SEGMENTS
@@ -218,7 +219,7 @@ def main():
     x_rsil = 3.0
     inner_right = x_rsil + (columns - 1) * RSIL_PITCH + segment.width + 2.3
 
-    # Sinks of the Y string ends, on the bottom row
+    # Place the sinks of the Y string ends on the bottom row
     y_sink = 3.0
     sink_tracks = Tracks(y_sink + sink.height + 1.6, ["YR", "YL"])
     order = []
@@ -247,7 +248,7 @@ def main():
     label(2, "VBN", vbn[0][0], vbn[0][1])
     box(TGO, x - len(order) * pitch - 0.4, y_sink - 1.3, x - MOS_GAP + 0.4, y_sink + sink.height + 0.6)
 
-    # Tails and their degeneration, ABBA
+    # Place the tails and their degeneration, ABBA
     y_tail = 13.0
     source_tracks = Tracks(y_tail - 2.2, ["xs", "ys"])
     tail_tracks = Tracks(y_tail + tail.height + 1.8, ["xe", "ye"])
@@ -294,7 +295,7 @@ def main():
     hwire(4, y_low, 0.5, x + 1.0, 0.6)
     hwire(4, y_tail_vss, 0.5, x_first + len(order) * (tail.width + MOS_GAP), 0.6)
 
-    # Bipolar networks: two rows, X and Y twins mirrored, dummies at the ends
+    # Place the bipolar networks in two rows, each Y unit at its X twin's mirrored place
     bases = {"x": ["XL", "xn2", "xn3", "xn4", "xn5", "XR"], "y": ["YL", "yn2", "yn3", "yn4", "yn5", "YR"]}
     upper = ["x1", "y2", "x3", "y4", "x5", "y6", "x6", "y5", "x4", "y3", "x2", "y1"]
     lower = [("y" if name[0] == "x" else "x") + name[1] for name in upper]
@@ -336,28 +337,28 @@ def main():
                 jog(x - 0.45, y, lower_tracks.at(emitter, x - 0.45), low=2)
         hwire(4, y, 0.5, x + 1.0, 0.6)
 
-    # Collectors of the two rows joined at the left
+    # Join the collectors of the two rows at the left
     for n, net in enumerate(["XCA", "XCB", "YCA", "YCB"]):
         x = 4.6 + n
         vwire(3, x, lower_tracks.at(net, x), upper_tracks.at(net, x))
         via(2, x, lower_tracks.y[net])
         via(2, x, upper_tracks.y[net])
 
-    # Emitters down to the tails
+    # Take the emitters down to the tails
     for n, net in enumerate(["xe", "ye"]):
         x = 9.6 + n
         vwire(3, x, tail_tracks.at(net, x), lower_tracks.at(net, x))
         via(2, x, tail_tracks.y[net])
         via(2, x, lower_tracks.y[net])
 
-    # Y string ends up from the sinks
+    # Take the Y string ends up from the sinks
     for n, net in enumerate(["YL", "YR"]):
         x = x_npn + 13 * NPN_PITCH + 3.4 + n
         vwire(3, x, sink_tracks.at(net, x), middle_tracks.at(net, x))
         via(2, x, sink_tracks.y[net])
         via(2, x, middle_tracks.y[net])
 
-    # String sources and cascodes, ABBA, in one n-well
+    # Place the string sources and cascodes, ABBA, in one n-well
     y_pmos = 34.7
     x_pmos = 133.7
     stacks = ["x", "y", "y", "x", "x", "y", "y", "x"]
@@ -409,7 +410,8 @@ def main():
         x += 4.0
     label(4, "VDD", x_pmos, y_vdd)
 
-    # String: segments in ABBA columns, each string mirrored about the middle
+    # Place the string segments in ABBA columns; each string runs along its own columns in order, so it is
+    # mirrored about the middle, and every unit boundary falls on a bottom join.
     y_channel = snap(upper_tracks.y["YCB"] + 1.8)
     names = bases["x"] + bases["y"] + ["VCMB"]
     channel = Tracks(y_channel, names)
@@ -442,7 +444,7 @@ def main():
                 via(1, a, y)
                 via(1, b, y)
                 hwire(2, y, a, b)
-            # Taps at the unit boundaries along the string
+            # Tap the unit boundaries
             if n % 2 == 0 or (n + 1) % SEGMENTS:
                 continue
             unit = (n + 1) // SEGMENTS
@@ -465,7 +467,7 @@ def main():
         vwire(1, tap, y_low, y_rsil - 1.5, 0.3)
         jog(tap, y_rsil - 1.5, channel.at("VCMB", tap))
 
-    # Bases and cascode drains up to the string's channel
+    # Take the bases and cascode drains up to the string's channel
     taken = [x for xs in channel.reach.values() for x in xs] + [x for _, x, _ in drains]
     for net, x in risers.items():
         x = next(x + dx for dx in (2.2, 2.9, -2.2, -2.9) if all(abs(x + dx - other) > 1.0 for other in taken))
@@ -481,7 +483,7 @@ def main():
                            (channel, ("XL", "XR", "VCMB"))):
         tracks.draw(labels)
 
-    # Substrate ring and its Metal4 straps, both on VSS
+    # Draw the substrate ring and its Metal4 straps, both on VSS
     inner_top = y_rsil + length + 2.0
     ring(1.0, 1.0, inner_right, inner_top, PSD)
     for x in (0.5, inner_right + 0.5):
@@ -494,6 +496,8 @@ def main():
 
     width, height = inner_right + 1.0, inner_top + 1.0
     print(f"core: {width:.1f} x {height:.1f} um, {width * height:.0f} um2")
+
+    # Write the block with the cells it places
     library_out = gdstk.Library("tidysine", unit=1e-6, precision=1e-9)
     library_out.add(top, *top.dependencies(True))
     BUILD.mkdir(parents=True, exist_ok=True)

@@ -1,13 +1,11 @@
 # IHP PCell devices for the core layout
-#
-# Run by layout/core.py through "klayout -zz -r layout/pcells.py -rd spec=FILE -rd out=FILE".
-# The spec is a JSON object {cell name: [PCell name, {parameter: string}]}.
 
 import json
 
 import pya
 
-spec = json.load(open(spec))  # noqa: F821 (set by -rd)
+# Read {cell name: [PCell name, {parameter: string}]}; spec and out come from klayout's -rd options
+spec = json.load(open(spec))  # noqa: F821
 library = pya.Library.library_by_name("SG13_dev")
 if library is None:
     raise SystemExit("the SG13_dev PCell library is not loaded; set KLAYOUT_PATH to the kit's klayout folder")
@@ -27,9 +25,10 @@ for name, (pcell, parameters) in spec.items():
     device.flatten(True)
     names.append(name)
 
+# Write the flat copies only
 options = pya.SaveLayoutOptions()
 options.clear_cells()
 for name in names:
     options.add_cell(layout.cell(name).cell_index())
-layout.write(out, options)  # noqa: F821 (set by -rd)
+layout.write(out, options)  # noqa: F821
 print(f"pcells: wrote {len(names)} devices to {out}")  # noqa: F821
