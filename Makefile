@@ -7,10 +7,11 @@ CORNER ?= tt
 
 BUILD := build
 CONFIG := signoff/tidysine.toml
+CORE_CONFIG := signoff/core.toml
 
-.PHONY: all rtl top test pytest signoff crossings clean
+.PHONY: all rtl gds layout-png top test pytest signoff crossings clean
 
-all: rtl
+all: rtl gds
 
 # Compile the control logic for d_cosim
 rtl: $(BUILD)/tidysine_ctrl.vvp
@@ -21,18 +22,27 @@ $(BUILD)/tidysine_ctrl.vvp: rtl/tidysine_ctrl.sv | $(BUILD)
 $(BUILD):
 	mkdir -p $@
 
+# Draw the core's layout; KLayout's IHP PCells give the MOS and poly resistor units
+gds:
+	$(PYTHON) layout/core.py
+
+# Picture of the core's layout for the documents
+layout-png: gds
+	$(PYTHON) layout/plot.py
+
 # Run the whole circuit from power-up at one corner and print its figures
 top: rtl
 	$(SIGNOFF) sim $(CONFIG) top_tran --corner $(CORNER)
 
 # Run the measurement tests, then the whole sign-off
-test: rtl pytest signoff
+test: rtl gds pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl gds
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run $(CORE_CONFIG)
 
 # Run each block's shortest bench at the crossings, outside CI
 # Runs of one bench go one after another, because a bench's run folder is shared by its corners.
