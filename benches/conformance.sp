@@ -1,8 +1,8 @@
-tidysine conformance: transfer of the analog top over -100 to +100 deg, swept up and down
+tidysine conformance: transfer of the analog top over -100 to +100 deg, swept up and down at 2 deg/us
 .include analog_top.inc
 
-* Hold -100 deg for 10 us, then sweep to +100 deg and back at 1 deg/us
-vangle angle 0 pwl(0 -1.0 10u -1.0 210u 1.0 410u -1.0)
+* Hold -100 deg for 10 us, then sweep to +100 deg and back at 2 deg/us
+vangle angle 0 pwl(0 -1.0 10u -1.0 110u 1.0 210u -1.0)
 vte0src te0src 0 0
 
 .control
@@ -10,7 +10,7 @@ vte0src te0src 0 0
 * iteration, gmin stepping and source stepping end in NaN at some corners and mismatch samples
 optran 1 0 0 2n 10u 2u
 set wr_singlescale
-tran 20n 410u 0 100n
+tran 20n 210u 0 100n
 let i_ru_ua = 1e6*(v(xdut.xblocks.rut)-v(xdut.xblocks.rub))/3000
 meas tran i_ru_ua find i_ru_ua at=9u
 meas tran vdd_current avg i(vvdd) from=5u to=9u

@@ -1,22 +1,0 @@
-tidysine core conformance: transfer of the analog top with the drawn core, swept at 2 deg/us
-.include analog_top.inc
-
-* Hold -100 deg for 10 us, then sweep to +100 deg and back at 2 deg/us
-vangle angle 0 pwl(0 -1.0 10u -1.0 110u 1.0 210u -1.0)
-vte0src te0src 0 0
-
-.control
-* Find the operating point by a transient with the supplies ramped in 2 us, as in the full conformance bench
-optran 1 0 0 2n 10u 2u
-set wr_singlescale
-tran 20n 210u 0 100n
-let i_ru_ua = 1e6*(v(xdut.xblocks.rut)-v(xdut.xblocks.rub))/3000
-meas tran i_ru_ua find i_ru_ua at=9u
-meas tran vdd_current avg i(vvdd) from=5u to=9u
-let supply_ma = -1e3*vdd_current
-print supply_ma
-meas tran vctl_v find v(xdut.vctl) at=9u
-meas tran vsum_v find v(xdut.xblocks.vsum) at=9u
-wrdata conformance.txt v(angle) v(outp)-v(outn) v(xdut.xblocks.xca) v(xdut.xblocks.xcb) v(xdut.xblocks.yca) v(xdut.xblocks.ycb) v(xdut.xblocks.xcore.xe) v(xdut.xblocks.xcore.ye) v(xdut.xblocks.xa) v(xdut.xblocks.xb) v(xdut.xblocks.xl) v(xdut.xblocks.xr) v(xdut.xblocks.xcore.xn3) v(xdut.xblocks.xcore.xn4) v(xdut.xblocks.vsum)
-.endc
-.end
