@@ -1,14 +1,7 @@
-* ebgen servo loop gains
-.param vdd=3.3 vddd=1.2
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib dio_tt
-.include /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_bondpad.lib
+* ebgen loop gains: both servos and the VCMI and VCMB buffers
 .include ../cells/ebgen.spice
 .include ../cells/testmux.spice
+.include ../cells/attenuator.spice
 .options method=gear reltol=1e-4
 
 * Bias-net loads of one copy
@@ -24,15 +17,32 @@ vdnp vd_np VSS 1.0
 xlc1 vc1 VCASP fs1 VDDL sg13_hv_pmos w=20u l=1u ng=1 m=4 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 ic1 VDDL fs1 180u
 vlc vc1 VSS 1.0
-xlt1 VCMB st1 VSS rsil w=1u l=4360u
-xlt2 VCMB st1 VSS rsil w=1u l=4360u
-xlt3 VCMB st1 VSS rsil w=1u l=4360u
-xlt4 VCMB st1 VSS rsil w=1u l=4360u
-vst1 st1 VSS 1.4
-xla1 VCMI at1 VSS rppd w=1u l=306u
-xla2 VCMI at1 VSS rppd w=1u l=306u
-vat at1 VSS 2.0
+xlx VDDL VSS VCMB string_load
+xly VDDL VSS VCMB string_load
 .ends ebgen_load
+
+* One string with its terminations to VCMB, its sources and end sinks at 0 deg, and the network's base capacitance
+.subckt string_load VDDL VSS VCMB
+xrt1 VCMB end_l VSS rsil w=1u l=4360u
+xr1 end_l n2 VSS rsil w=1u l=436u
+xr2 n2 n3 VSS rsil w=1u l=436u
+xr3 n3 n4 VSS rsil w=1u l=436u
+xr4 n4 n5 VSS rsil w=1u l=436u
+xr5 n5 end_r VSS rsil w=1u l=436u
+xrt2 end_r VCMB VSS rsil w=1u l=4360u
+i2 VDDL n2 25u
+i3 VDDL n3 25u
+i4 VDDL n4 25u
+i5 VDDL n5 25u
+il end_l VSS 50u
+ir end_r VSS 50u
+cl end_l VSS 60f
+c2 n2 VSS 60f
+c3 n3 VSS 60f
+c4 n4 VSS 60f
+c5 n5 VSS 60f
+cr end_r VSS 60f
+.ends string_load
 
 * Supplies and inputs
 vdd vdd 0 {vdd}
@@ -45,8 +55,18 @@ venb enb 0 0
 
 * Normal mode
 xnorm vdd 0 vddd vref en enb vbp_n vbpc_n vbn_n vbpp_n vbnp_n vcasp_n vcmb_n vcmi_n rut_n rub_n ok_n vok_n
-+ gi_n fi_n gp_n fp_n ebgen
++ gi_n fi_n gp_n fp_n cmi_in_n cmb_in_n ebgen
 xloadn vddl 0 vbp_n vbn_n vbpp_n vbnp_n vcasp_n vcmb_n vcmi_n ebgen_load
+
+* Attenuator on VCMI, its inputs at the common mode through the driver's 1 kOhm a line
+vcm cm 0 1.0
+rinp cm inp_n 1k
+rinn cm inn_n 1k
+xattn inp_n inn_n vcmi_n a_n b_n 0 attenuator
+
+* Series voltage injection into each buffer's feedback input, a MOS gate
+vprobe_cmi_n cmi_in_n vcmi_n dc 0 ac 0
+vprobe_cmb_n cmb_in_n vcmb_n dc 0 ac 0
 
 * Break each servo between its amplifier output and the follower gate
 lbi_n gi_n fi_n 1T
@@ -58,8 +78,11 @@ vinj_p_n inj_p_n 0 dc 0 ac 0
 
 * Test mode, channel 3 on the bus and the meter
 xtest vdd 0 vddd vref en enb vbp_t vbpc_t vbn_t vbpp_t vbnp_t vcasp_t vcmb_t vcmi_t rut_t rub_t ok_t vok_t
-+ gi_t fi_t gp_t fp_t ebgen
++ gi_t fi_t gp_t fp_t vcmi_t vcmb_t ebgen
 xloadt vddl 0 vbp_t vbn_t vbpp_t vbnp_t vcasp_t vcmb_t vcmi_t ebgen_load
+rinpt cm inp_t 1k
+rinnt cm inn_t 1k
+xattt inp_t inn_t vcmi_t a_t b_t 0 attenuator
 
 * Break the servos as in normal mode
 lbi_t gi_t fi_t 1T
@@ -77,8 +100,13 @@ cmn busn 0 10p
 
 .control
 set noaskquit
-echo "running the operating point and four loop gains"
+echo "running the operating point and four servo loop gains"
 op
+let i_ru_ua = 1e6*(v(rut_n) - v(rub_n))/3000
+let vcmi_v = v(vcmi_n)
+let vcmb_v = v(vcmb_n)
+print i_ru_ua vcmi_v vcmb_v
+set worst = 999
 foreach loop i_n p_n i_t p_t
   echo "breaking loop $loop"
   alter vinj_$loop acmag = 1
@@ -94,17 +122,40 @@ foreach loop i_n p_n i_t p_t
   echo "pm_deg_$loop = $&pm"
   echo "unity_mhz_$loop = $&unity_mhz"
   echo "dc_gain_db_$loop = $&dcgain"
-  set pm_$loop = $&pm
+  let worst_so_far = $worst
+  if pm < worst_so_far
+    set worst = "$&pm"
+  end
   alter vinj_$loop acmag = 0
 end
 
-* Report the worst of the two servos in both modes
-let margins = vector(4)
-let margins[0] = $pm_i_n
-let margins[1] = $pm_p_n
-let margins[2] = $pm_i_t
-let margins[3] = $pm_p_t
-let phase_margin_deg = minimum(margins)
-echo "phase_margin_deg = $&phase_margin_deg"
+* Break each buffer at input common modes of 1.0 and 2.0 V
+foreach cm 1 2
+  alter vcm dc = $cm
+  foreach buffer cmi cmb
+    echo "breaking the $buffer buffer, common mode $cm V"
+    alter vprobe_{$buffer}_n acmag = 1
+    ac dec 20 1k 1g
+    let loopgain = -v(v{$buffer}_n)/v({$buffer}_in_n)
+    let magdb = db(loopgain)
+    let phase = 180/pi*cph(loopgain)
+    meas ac unity_hz when magdb=0 fall=1
+    meas ac phase_at_unity find phase at=unity_hz
+    let pm = 180 + phase_at_unity
+    let unity_mhz = unity_hz/1e6
+    let dcgain = magdb[0]
+    echo "pm_deg_{$buffer}_cm{$cm} = $&pm"
+    echo "unity_mhz_{$buffer}_cm{$cm} = $&unity_mhz"
+    echo "dc_gain_db_{$buffer}_cm{$cm} = $&dcgain"
+    let worst_so_far = $worst
+    if pm < worst_so_far
+      set worst = "$&pm"
+    end
+    alter vprobe_{$buffer}_n acmag = 0
+  end
+end
+
+* Report the worst of all the loops
+echo "phase_margin_deg = $worst"
 .endc
 .end

@@ -54,7 +54,7 @@ venb enb_s 0 pulse({vdd} 0 1u 1n 1n 1 2)
 ren en_s en_a 1k
 renb enb_s enb_a 1k
 xeba vdda 0 vddda vref_a en_a enb_a vbp_a vbpc_a vbn_a vbpp_a vbnp_a vcasp_a vcmb_a vcmi_a rut_a rub_a ok_a vok_a
-+ s1_a s1_a s2_a s2_a ebgen
++ s1_a s1_a s2_a s2_a vcmi_a vcmb_a ebgen
 xla vdla 0 vbp_a vbn_a vbpp_a vbnp_a vcasp_a vcmb_a vcmi_a ebgen_load vatt=2.0
 
 * Start b: VDDD up, enable follows VDD, VDD ramped over 10 us from 1 us, VCMI sourcing 7.5 uA
@@ -66,7 +66,7 @@ rrefb vrs_b vref_b 1k
 renbb vddb en_b 1k
 renbbb enb_b 0 1k
 xebb vddb 0 vdddb vref_b en_b enb_b vbp_b vbpc_b vbn_b vbpp_b vbnp_b vcasp_b vcmb_b vcmi_b rut_b rub_b ok_b vok_b
-+ s1_b s1_b s2_b s2_b ebgen
++ s1_b s1_b s2_b s2_b vcmi_b vcmb_b ebgen
 xlb vdlb 0 vbp_b vbn_b vbpp_b vbnp_b vcasp_b vcmb_b vcmi_b ebgen_load vatt=1.0
 
 * Start c: as a, with VREF held at 0 through 1 kOhm
@@ -74,7 +74,7 @@ vddc vddc 0 {vdd}
 vdddc vdddc 0 {vddd}
 rrefc vref_c 0 1k
 xebc vddc 0 vdddc vref_c en_a enb_a vbp_c vbpc_c vbn_c vbpp_c vbnp_c vcasp_c vcmb_c vcmi_c rut_c rub_c ok_c vok_c
-+ s1_c s1_c s2_c s2_c ebgen
++ s1_c s1_c s2_c s2_c vcmi_c vcmb_c ebgen
 xlc vddc 0 vbp_c vbn_c vbpp_c vbnp_c vcasp_c vcmb_c vcmi_c ebgen_load vatt=2.0
 
 * Resistor replicas at the working voltages give the targets

@@ -27,7 +27,8 @@ rte3 TE3 0 1k
 vlevel level 0 {vddd}
 rlevel level 0 1meg
 
-xdut VDD 0 VDDD VREF INP INN OUTP OUTN TBUSP TBUSN BIAS_EN TE0 TE1 TE2 TE3 BIAS_OK_L VDDD_OK_L vctl_amp vctl_tail tidysine_blocks
+xdut VDD 0 VDDD VREF INP INN OUTP OUTN TBUSP TBUSN BIAS_EN TE0 TE1 TE2 TE3 BIAS_OK_L VDDD_OK_L vctl_amp vctl_tail
++ vtoi_gate_a vtoi_gate_a vtoi_gate_b vtoi_gate_b tidysine_blocks
 
 * Double-injection probe between the amplifier and the tail gates
 vprobe vctl_tail vctl_amp dc 0 ac 0

@@ -1,5 +1,6 @@
 * tidysine E_B bias generator
 .subckt ebgen VDD VSS VDDD VREF EN_H ENB_H VBP VBPC VBN VBPP VBNP VCASP VCMB VCMI RUT RUB BIAS_OK VDDD_OK S1_OUT S1_IN S2_OUT S2_IN
++ CMI_IN CMB_IN
 
 * Enable only with VDDD present, EN_H high and ENB_H low
 xvd1 vddd_low VDDD VDD VDD sg13_hv_pmos w=0.5u l=100u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; weak pull-up, 0.15 uA with VDDD up
@@ -33,6 +34,9 @@ xmbp bp_casc VBP VDD VDD sg13_hv_pmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68
 xmbpc VBP VBPC bp_casc VDD sg13_hv_pmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u ; cascoded as the string sources, so it works at their V_SD
 xpcd VBPC VBPC VDD VDD sg13_hv_pmos w=0.4u l=2u ng=1 as=0.14p ad=0.14p ps=1.48u pd=1.48u ; five times the unit's density, V_SG plus about 0.3 V
 xpcn VBPC VBN VSS VSS sg13_hv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; VBN unit, I/8
+* Pull VBPC down while the servo starts: VBN now comes through a cascode at VBPC, and VBPC
+* takes its own current from VBN, so neither would leave zero without it.
+xpcs VBPC start_i VSS VSS sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xa1t tail_i VBPP VDD VDD sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; I_P/20, biased while I is zero
 xa1a ota_i_mir RUT tail_i VDD sg13_hv_pmos w=20u l=4u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u ; low offset at 75 mV, bulk at VDD for head-room
 xa1b ota_i_out tap_i tail_i VDD sg13_hv_pmos w=20u l=4u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u ; input pair
@@ -42,7 +46,8 @@ xa1e S1_OUT ota_i_out VSS VSS sg13_hv_nmos w=8u l=8u ng=1 as=2.72p ad=2.72p ps=1
 xa1f S1_OUT VBPP VDD VDD sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; I_P/20 load
 xc1 S1_OUT comp_i cap_cmim w=26u l=26u ; 1 pF Miller
 xr1 comp_i ota_i_out VSS rppd w=1u l=40u ; 10k zero nulling
-xfn VBN VBP VDD VDD sg13_hv_pmos w=1.9u l=2u ng=1 as=0.646p ad=0.646p ps=4.48u pd=4.48u ; I/8, narrowed 5 % for its longer V_DS
+xfn fn_casc VBP VDD VDD sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; I/8
+xfnc VBN VBPC fn_casc VDD sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; cascode, so VBN copies I/8 at the reference's V_SD
 xmbn VBN VBN VSS VSS sg13_hv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; VBN unit
 
 * Servo I_P so that I_P R_P = VREF
@@ -65,25 +70,32 @@ xfnp VBNP VBPP VDD VDD sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd
 xmbnp VBNP VBNP VSS VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; VBNP unit
 
 * Buffer the common-mode references set by I_P/10
+* CMI_IN and CMB_IN are the buffers' feedback inputs, tied to VCMI and VCMB outside so the loop bench can open them.
 xrf ref_high VBPP VDD VDD sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; VBPP unit
-xrc1 ref_high ref_low VSS rppd w=1u l=77.6u ; 20k, 0.10 V
-xrc2 ref_low VSS VSS rppd w=1u l=100u b=9 ; 260k, 1.30 V
+* Seven 40k units, four above the VCMI tap and three below it
+xrc1 ref_high ref_1 VSS rppd w=1u l=77.6u b=1
+xrc2 ref_1 ref_2 VSS rppd w=1u l=77.6u b=1
+xrc3 ref_2 ref_3 VSS rppd w=1u l=77.6u b=1
+xrc4 ref_3 ref_low VSS rppd w=1u l=77.6u b=1
+xrc5 ref_low ref_4 VSS rppd w=1u l=77.6u b=1 ; 0.60 V
+xrc6 ref_4 ref_5 VSS rppd w=1u l=77.6u b=1
+xrc7 ref_5 VSS VSS rppd w=1u l=77.6u b=1
 xb1t tail_cmi VBPP VDD VDD sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; I_P/20
-xb1a cmi_mir VCMI tail_cmi tail_cmi sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; input pair
+xb1a cmi_mir CMI_IN tail_cmi tail_cmi sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; input pair
 xb1b cmi_out ref_low tail_cmi tail_cmi sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; input pair
 xb1c cmi_mir cmi_mir VSS VSS sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; mirror
 xb1d cmi_out cmi_mir VSS VSS sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; mirror
-xb1e VCMI cmi_out VSS VSS sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; sink, 28 uA at the 17.5 uA load
-xb1f VCMI VBPP VDD VDD sg13_hv_pmos w=4u l=2u ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; source, 10 uA for the 7.5 uA load
+xb1e VCMI cmi_out VSS VSS sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; sink, 20 to 45 uA for the 10 to 35 uA load
+xb1f VCMI VBPP VDD VDD sg13_hv_pmos w=4u l=2u ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 10 uA, keeps the sink conducting at light load
 xc3 VCMI cmi_comp cap_cmim w=26u l=26u ; 1 pF Miller
 xr3 cmi_comp cmi_out VSS rppd w=1u l=20u ; 5k zero nulling
 xb2t tail_cmb VBPP VDD VDD sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; I_P/20
-xb2a cmb_mir VCMB tail_cmb tail_cmb sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; input pair
+xb2a cmb_mir CMB_IN tail_cmb tail_cmb sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; input pair
 xb2b cmb_out ref_high tail_cmb tail_cmb sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; input pair
 xb2c cmb_mir cmb_mir VSS VSS sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; mirror
 xb2d cmb_out cmb_mir VSS VSS sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; mirror
 xb2e VCMB cmb_out VSS VSS sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; sink
-xb2f VCMB VBPP VDD VDD sg13_hv_pmos w=4u l=2u ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; source, 10 uA plus 2.5 uA from R_s
+xb2f VCMB VBPP VDD VDD sg13_hv_pmos w=4u l=2u ng=1 m=6 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; source, 30 uA plus 2.5 uA from R_s
 xc4 VCMB cmb_comp cap_cmim w=26u l=26u ; 1 pF Miller
 xr4 cmb_comp cmb_out VSS rppd w=1u l=20u ; 5k zero nulling
 

@@ -11,13 +11,15 @@
 .include lshift.spice
 
 .subckt tidysine_blocks VDD VSS VDDD VREF INP INN OUTP OUTN TBUSP TBUSN BIAS_EN TE0 TE1 TE2 TE3 BIAS_OK_L VDDD_OK_L VCTL_AMP VCTL
++ DRIVE_A GATE_A DRIVE_B GATE_B
 
 * Bias
-xebgen VDD VSS VDDD VREF EN_H ENB_H VBP VBPC VBN VBPP VBNP VCASP VCMB VCMI RUT RUB BIAS_OK VDDD_OK S1 S1 S2 S2 ebgen
+xebgen VDD VSS VDDD VREF EN_H ENB_H VBP VBPC VBN VBPP VBNP VCASP VCMB VCMI RUT RUB BIAS_OK VDDD_OK S1 S1 S2 S2
++ VCMI VCMB ebgen
 
 * Angle path
 xattenuator INP INN VCMI A B VSS attenuator
-xvtoi A B XL XR VBN VSS vtoi
+xvtoi A B XL XR VDD VSS VBP VBN DRIVE_A GATE_A DRIVE_B GATE_B vtoi
 xcore VDD VSS VBP VBPC VBN VCMB VCTL XL XR XCA XCB YCA YCB core
 
 * Output path
@@ -33,7 +35,8 @@ xtestmux VDD VSS TE0_H TE1_H TE2_H TE3_H TEB0_H TEB1_H TEB2_H TEB3_H XA XB XL XR
 xlshift VDD VDDD VSS VDDD_OK BIAS_EN TE0 TE1 TE2 TE3 BIAS_OK EN_H ENB_H TE0_H TE1_H TE2_H TE3_H TEB0_H TEB1_H TEB2_H TEB3_H BIAS_OK_L VDDD_OK_L lshift
 .ends tidysine_blocks
 
-* The amplitude loop closes at VCTL; the loop bench opens it there
+* The amplitude loop closes at VCTL and the V-to-I servos at their follower gates; the loop benches open them there
 .subckt tidysine_analog VDD VSS VDDD VREF INP INN OUTP OUTN TBUSP TBUSN BIAS_EN TE0 TE1 TE2 TE3 BIAS_OK_L VDDD_OK_L
-xblocks VDD VSS VDDD VREF INP INN OUTP OUTN TBUSP TBUSN BIAS_EN TE0 TE1 TE2 TE3 BIAS_OK_L VDDD_OK_L VCTL VCTL tidysine_blocks
+xblocks VDD VSS VDDD VREF INP INN OUTP OUTN TBUSP TBUSN BIAS_EN TE0 TE1 TE2 TE3 BIAS_OK_L VDDD_OK_L VCTL VCTL
++ VTOI_GATE_A VTOI_GATE_A VTOI_GATE_B VTOI_GATE_B tidysine_blocks
 .ends tidysine_analog

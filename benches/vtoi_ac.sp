@@ -1,0 +1,91 @@
+tidysine vtoi_ac: loop gain of each V-to-I servo at +-180 deg and input common modes of 1.0 and 2.0 V
+.include ../cells/tidysine_analog.spice
+.options method=gear reltol=1e-4
+
+* Supplies
+vvdd VDD 0 {vdd}
+vvddd VDDD 0 {vddd}
+
+* Reference through the bandgap's 1 kOhm
+vrefsrc refsrc 0 1.2
+rref refsrc VREF 1k
+
+* Angle and common mode through the driver's 1 kOhm a line, set for each case below
+vcm cm 0 2.0
+vangle angle 0 1.8
+einp inpsrc 0 vol='v(cm) + v(angle)/2'
+einn innsrc 0 vol='v(cm) - v(angle)/2'
+rinp inpsrc INP 1k
+rinn innsrc INN 1k
+
+* Logic levels, bias enabled
+venable ensrc 0 {vddd}
+renable ensrc BIAS_EN 1k
+rte0 TE0 0 1k
+rte1 TE1 0 1k
+rte2 TE2 0 1k
+rte3 TE3 0 1k
+
+xdut VDD 0 VDDD VREF INP INN OUTP OUTN TBUSP TBUSN BIAS_EN TE0 TE1 TE2 TE3 BIAS_OK_L VDDD_OK_L vctl vctl
++ drive_a gate_a drive_b gate_b tidysine_blocks
+
+* Series voltage injection between each servo amplifier and its follower gate
+* The gate is a small capacitance, far above the amplifier's output impedance near unity gain, so
+* -v(drive)/v(gate) gives the loop gain; the idle probe closes its loop exactly.
+vprobe_a gate_a drive_a dc 0 ac 0
+vprobe_b gate_b drive_b dc 0 ac 0
+
+* Output load
+rload OUTP OUTN 10k
+cload OUTP OUTN 5p
+
+.control
+* Find every operating point by a transient with the supplies ramped in 2 us, as the DC benches do
+optran 1 0 0 2n 10u 2u
+
+* Check the bias and the followers' V_DS at +180 deg and 2.0 V
+op
+let i_ru_ua = 1e6*(v(xdut.rut) - v(xdut.rub))/3000
+let vcmi_v = v(xdut.vcmi)
+let vcmb_v = v(xdut.vcmb)
+let follower_vds_a_v = v(xdut.xl) - v(xdut.xvtoi.src_a)
+let follower_vds_b_v = v(xdut.xr) - v(xdut.xvtoi.src_b)
+print i_ru_ua vcmi_v vcmb_v follower_vds_a_v follower_vds_b_v
+
+* Break each servo in turn at each case, the other servo closed
+set worst = 999
+foreach cm 1 2
+  set sign = 1
+  foreach angle p180 m180
+    let angle_v = 1.8*$sign
+    alter vcm dc = $cm
+    alter vangle dc = $&angle_v
+    foreach side a b
+      echo "breaking servo $side at $angle, common mode $cm V"
+      alter vprobe_$side acmag = 1
+      ac dec 20 1k 1g
+      let loopgain = -v(drive_$side)/v(gate_$side)
+      let magdb = db(loopgain)
+      let phase = 180/pi*cph(loopgain)
+      meas ac unity_hz when magdb=0 fall=1
+      meas ac phase_at_unity find phase at=unity_hz
+      let margin = 180 + phase_at_unity
+      let unity_mhz = unity_hz/1e6
+      let dc_gain = magdb[0]
+      echo "phase_margin_{$angle}_cm{$cm}_{$side}_deg = $&margin"
+      echo "unity_{$angle}_cm{$cm}_{$side}_mhz = $&unity_mhz"
+      echo "dc_gain_{$angle}_cm{$cm}_{$side}_db = $&dc_gain"
+      let worst_so_far = $worst
+      if margin < worst_so_far
+        set worst = "$&margin"
+      end
+      alter vprobe_$side acmag = 0
+    end
+    set sign = -1
+  end
+end
+
+* Report the worst of the eight loops
+echo "phase_margin_deg = $worst"
+.endc
+.end
