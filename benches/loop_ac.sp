@@ -13,7 +13,8 @@ rte2 te2src TE2 1k
 rte0 TE0 0 1k
 rte1 TE1 0 1k
 rte3 TE3 0 1k
-xdut VDD 0 VDDD VREF INP INN OUTP OUTN TBUSP TBUSN BIAS_EN TE0 TE1 TE2 TE3 BIAS_OK_L VDDD_OK_L vctl_amp vctl_tail tidysine_blocks
+xdut VDD 0 VDDD VREF INP INN OUTP OUTN TBUSP TBUSN BIAS_EN TE0 TE1 TE2 TE3 BIAS_OK_L VDDD_OK_L vctl_amp vctl_tail
++ vtoi_gate_a vtoi_gate_a vtoi_gate_b vtoi_gate_b tidysine_blocks
 rload OUTP OUTN 10k
 cload OUTP OUTN 5p
 rmeterp TBUSP 0 10meg
