@@ -44,7 +44,7 @@ ven en 0 {vdd}
 venb enb 0 0
 
 * Normal mode
-xnorm vdd 0 vddd vref en enb vbp_n vbpc_n vbn_n vbpp_n vbnp_n vcasp_n vcmb_n vcmi_n rut_n rub_n ok_n vok_n
+xnorm vdd 0 vddd vref en enb vbp_n vbpc_n vbn_n vbpp_n vbpf_n vbnp_n vcasp_n vcmb_n vcmi_n rut_n rub_n ok_n vok_n
 + gi_n fi_n gp_n fp_n ebgen
 xloadn vddl 0 vbp_n vbn_n vbpp_n vbnp_n vcasp_n vcmb_n vcmi_n ebgen_load
 
@@ -57,7 +57,7 @@ cbp_n fp_n inj_p_n 1T
 vinj_p_n inj_p_n 0 dc 0 ac 0
 
 * Test mode, channel 3 on the bus and the meter
-xtest vdd 0 vddd vref en enb vbp_t vbpc_t vbn_t vbpp_t vbnp_t vcasp_t vcmb_t vcmi_t rut_t rub_t ok_t vok_t
+xtest vdd 0 vddd vref en enb vbp_t vbpc_t vbn_t vbpp_t vbpf_t vbnp_t vcasp_t vcmb_t vcmi_t rut_t rub_t ok_t vok_t
 + gi_t fi_t gp_t fp_t ebgen
 xloadt vddl 0 vbp_t vbn_t vbpp_t vbnp_t vcasp_t vcmb_t vcmi_t ebgen_load
 

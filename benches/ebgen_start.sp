@@ -53,7 +53,7 @@ ven en_s 0 pulse(0 {vdd} 1u 1n 1n 1 2)
 venb enb_s 0 pulse({vdd} 0 1u 1n 1n 1 2)
 ren en_s en_a 1k
 renb enb_s enb_a 1k
-xeba vdda 0 vddda vref_a en_a enb_a vbp_a vbpc_a vbn_a vbpp_a vbnp_a vcasp_a vcmb_a vcmi_a rut_a rub_a ok_a vok_a
+xeba vdda 0 vddda vref_a en_a enb_a vbp_a vbpc_a vbn_a vbpp_a vbpf_a vbnp_a vcasp_a vcmb_a vcmi_a rut_a rub_a ok_a vok_a
 + s1_a s1_a s2_a s2_a ebgen
 xla vdla 0 vbp_a vbn_a vbpp_a vbnp_a vcasp_a vcmb_a vcmi_a ebgen_load vatt=2.0
 
@@ -65,7 +65,7 @@ vrefb vrs_b 0 1.2
 rrefb vrs_b vref_b 1k
 renbb vddb en_b 1k
 renbbb enb_b 0 1k
-xebb vddb 0 vdddb vref_b en_b enb_b vbp_b vbpc_b vbn_b vbpp_b vbnp_b vcasp_b vcmb_b vcmi_b rut_b rub_b ok_b vok_b
+xebb vddb 0 vdddb vref_b en_b enb_b vbp_b vbpc_b vbn_b vbpp_b vbpf_b vbnp_b vcasp_b vcmb_b vcmi_b rut_b rub_b ok_b vok_b
 + s1_b s1_b s2_b s2_b ebgen
 xlb vdlb 0 vbp_b vbn_b vbpp_b vbnp_b vcasp_b vcmb_b vcmi_b ebgen_load vatt=1.0
 
@@ -73,7 +73,7 @@ xlb vdlb 0 vbp_b vbn_b vbpp_b vbnp_b vcasp_b vcmb_b vcmi_b ebgen_load vatt=1.0
 vddc vddc 0 {vdd}
 vdddc vdddc 0 {vddd}
 rrefc vref_c 0 1k
-xebc vddc 0 vdddc vref_c en_a enb_a vbp_c vbpc_c vbn_c vbpp_c vbnp_c vcasp_c vcmb_c vcmi_c rut_c rub_c ok_c vok_c
+xebc vddc 0 vdddc vref_c en_a enb_a vbp_c vbpc_c vbn_c vbpp_c vbpf_c vbnp_c vcasp_c vcmb_c vcmi_c rut_c rub_c ok_c vok_c
 + s1_c s1_c s2_c s2_c ebgen
 xlc vddc 0 vbp_c vbn_c vbpp_c vbnp_c vcasp_c vcmb_c vcmi_c ebgen_load vatt=2.0
 

@@ -1,5 +1,5 @@
 * tidysine Y fold and amplitude sense
-.subckt ampsense VDD VSS VBPP VCASP VCTL YCA YCB VSUM
+.subckt ampsense VDD VSS VBPP VBPF VCASP VCTL YCA YCB VSUM
 
 * Tail replica, I_E/2
 xmrep rep VCTL rs VSS sg13_hv_nmos w=20u l=4u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u ; half the network tail
@@ -9,8 +9,8 @@ xmrd rep rep VDD VDD sg13_hv_pmos w=40u l=1u ng=1 as=13.6p ad=13.6p ps=80.68u pd
 * Fold sources, I_F = I_E/2 + I_0
 xmea YCA rep VDD VDD sg13_hv_pmos w=40u l=1u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u ; I_E/2
 xmeb YCB rep VDD VDD sg13_hv_pmos w=40u l=1u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u ; I_E/2
-xmia YCA VBPP VDD VDD sg13_hv_pmos w=4u l=2u ng=1 m=9 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; I_0 = 45 uA
-xmib YCB VBPP VDD VDD sg13_hv_pmos w=4u l=2u ng=1 m=9 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; I_0
+xmia YCA VBPF VDD VDD sg13_hv_pmos w=4u l=2u ng=1 m=9 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; I_0 = 45 uA
+xmib YCB VBPF VDD VDD sg13_hv_pmos w=4u l=2u ng=1 m=9 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; I_0
 
 * Cascodes
 xmca VSUM VCASP YCA VDD sg13_hv_pmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u ; I_0 + I_A/2 into VSUM

@@ -1,8 +1,8 @@
 * tidysine E_B bias generator
-.subckt ebgen VDD VSS VDDD VREF EN_H ENB_H VBP VBPC VBN VBPP VBNP VCASP VCMB VCMI RUT RUB BIAS_OK VDDD_OK S1_OUT S1_IN S2_OUT S2_IN
+.subckt ebgen VDD VSS VDDD VREF EN_H ENB_H VBP VBPC VBN VBPP VBPF VBNP VCASP VCMB VCMI RUT RUB BIAS_OK VDDD_OK S1_OUT S1_IN S2_OUT S2_IN
 
 * Enable only with VDDD present, EN_H high and ENB_H low
-xvd1 vddd_low VDDD VDD VDD sg13_hv_pmos w=0.5u l=100u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; weak pull-up, 0.15 uA with VDDD up
+xvd1 vddd_low VSS VDD VDD sg13_hv_pmos w=0.5u l=100u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; weak pull-up, gate at VSS so it conducts whenever VDD does
 xvd2 vddd_low VDDD VSS VSS sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; trips near 0.8 V
 xvd3p VDDD_OK vddd_low VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; logic
 xvd3n VDDD_OK vddd_low VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; logic
@@ -94,6 +94,15 @@ xcs2 VCASP VCASP casp_top VDD sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2
 xcs3 VCASP VBNP VSS VSS sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; half a VBNP unit
 xrs casp_top VCMB VSS rppd w=1u l=106.3u b=8 ; R_s, 0.6 V at 2.5 uA
 
+* Hold the fold sources off and their cascodes on while BIAS_OK is low
+* The network tails are off until BIAS_OK rises, so any fold current would pull the collectors
+* up to VDD. VCASP at VSS lets the fold loads pull the collectors down instead.
+xokn bias_ok_bar BIAS_OK VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; logic
+xokp bias_ok_bar BIAS_OK VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; logic
+xpf1 VBPF bias_ok_bar VBPP VDD sg13_hv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; pass, about 200 kOhm, so VBPF settles slowly and does not kick VBPP
+xpf2 VBPF BIAS_OK VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; switch
+xcsd VCASP bias_ok_bar VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; switch, takes the 2.5 uA replica current
+
 * Start both servos
 xs1a start_i enable_bar VDD VDD sg13_hv_pmos w=0.5u l=100u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 0.45 uA, lets go near 15 % of I
 xs1b start_i VBN VSS VSS sg13_hv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; VBN unit
@@ -133,7 +142,6 @@ xok6 BIAS_OK vref_low VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps
 * Power down
 xpd1 VBP enable VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; switch
 xpd2 VBPP enable VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; switch
-xpd3 VCASP enable VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; switch
 xpd11 VBPC enable VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; switch
 xpd4 VBN enable_bar VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; switch
 xpd5 VBNP enable_bar VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; switch
@@ -148,6 +156,7 @@ xcw1 VBP VSS cparasitic c=100f
 xcw9 VBPC VSS cparasitic c=100f
 xcw2 VBN VSS cparasitic c=200f
 xcw3 VBPP VSS cparasitic c=200f
+xcw10 VBPF VSS cparasitic c=100f
 xcw4 VBNP VSS cparasitic c=100f
 xcw5 VCASP VSS cparasitic c=50f
 xcw6 VCMB VSS cparasitic c=50f

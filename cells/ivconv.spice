@@ -1,5 +1,5 @@
 * tidysine X fold, current to voltage
-.subckt ivconv VDD VSS VBPP VCASP VCTL XCA XCB XA XB
+.subckt ivconv VDD VSS VBPP VBPF VCASP VCTL XCA XCB XA XB
 
 * Tail replica, I_E/2
 xmrep rep VCTL rs VSS sg13_hv_nmos w=20u l=4u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u ; half the network tail
@@ -9,8 +9,8 @@ xmrd rep rep VDD VDD sg13_hv_pmos w=40u l=1u ng=1 as=13.6p ad=13.6p ps=80.68u pd
 * Fold sources, I_F = I_E/2 + I_0
 xmea XCA rep VDD VDD sg13_hv_pmos w=40u l=1u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u ; I_E/2
 xmeb XCB rep VDD VDD sg13_hv_pmos w=40u l=1u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u ; I_E/2
-xmia XCA VBPP VDD VDD sg13_hv_pmos w=4u l=2u ng=1 m=9 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; I_0 = 9 units of I_P/10 = 45 uA
-xmib XCB VBPP VDD VDD sg13_hv_pmos w=4u l=2u ng=1 m=9 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; I_0
+xmia XCA VBPF VDD VDD sg13_hv_pmos w=4u l=2u ng=1 m=9 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; I_0 = 9 units of I_P/10 = 45 uA
+xmib XCB VBPF VDD VDD sg13_hv_pmos w=4u l=2u ng=1 m=9 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; I_0
 
 * Cascodes hold the collectors at 2.0 V
 xmca XA VCASP XCA VDD sg13_hv_pmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u ; 20 to 70 uA

@@ -74,16 +74,18 @@ xmote3n TE3_H TEB3_H VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=
 xmote3p TE3_H TEB3_H VDD VDD sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as for BIAS_EN
 
 * Shift BIAS_OK down
-xmdbiasa okb_bias BIAS_OK VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; input inverter on VDD
-xmdbiasb okb_bias BIAS_OK VDD VDD sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; twice the NMOS
-xmdbiasc BIAS_OK_L okb_bias VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; gate at VDD while the flag is low, so no glitch as VDDD rises
-xmdbiasd BIAS_OK_L okb_bias VDDD VDDD sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; own well at VDDD, thick oxide takes VDD on the gate
+* The NMOS is gated from the VDD side and the pull-up is weak, so the output is low whenever VDD
+* is absent. An inverter fed from VDD would read high then, with VDDD up first.
+xmdbiasa pull_bias BIAS_OK VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; gate from VDD
+xmdbiasb pull_bias VSS VDDD VDDD sg13_lv_pmos w=0.15u l=10u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u ; weak pull-up, about 0.3 uA
+xmdbiasc BIAS_OK_L pull_bias VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; output inverter
+xmdbiasd BIAS_OK_L pull_bias VDDD VDDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; twice the NMOS
 
 * Shift VDDD_OK down
-xmdvddda okb_vddd VDDD_OK VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as for BIAS_OK
-xmdvdddb okb_vddd VDDD_OK VDD VDD sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as for BIAS_OK
-xmdvdddc VDDD_OK_L okb_vddd VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as for BIAS_OK
-xmdvdddd VDDD_OK_L okb_vddd VDDD VDDD sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as for BIAS_OK
+xmdvddda pull_vddd VDDD_OK VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as for BIAS_OK
+xmdvdddb pull_vddd VSS VDDD VDDD sg13_lv_pmos w=0.15u l=10u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u ; as for BIAS_OK
+xmdvdddc VDDD_OK_L pull_vddd VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as for BIAS_OK
+xmdvdddd VDDD_OK_L pull_vddd VDDD VDDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as for BIAS_OK
 
 * Load the control wires
 xcwen EN_H VSS cparasitic c=30f ; wire to ebgen or testmux

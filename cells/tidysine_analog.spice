@@ -13,7 +13,7 @@
 .subckt tidysine_blocks VDD VSS VDDD VREF INP INN OUTP OUTN TBUSP TBUSN BIAS_EN TE0 TE1 TE2 TE3 BIAS_OK_L VDDD_OK_L VCTL_AMP VCTL
 
 * Bias
-xebgen VDD VSS VDDD VREF EN_H ENB_H VBP VBPC VBN VBPP VBNP VCASP VCMB VCMI RUT RUB BIAS_OK VDDD_OK S1 S1 S2 S2 ebgen
+xebgen VDD VSS VDDD VREF EN_H ENB_H VBP VBPC VBN VBPP VBPF VBNP VCASP VCMB VCMI RUT RUB BIAS_OK VDDD_OK S1 S1 S2 S2 ebgen
 
 * Angle path
 xattenuator INP INN VCMI A B VSS attenuator
@@ -21,11 +21,11 @@ xvtoi A B XL XR VBN VSS vtoi
 xcore VDD VSS VBP VBPC VBN VCMB VCTL XL XR XCA XCB YCA YCB core
 
 * Output path
-xivconv VDD VSS VBPP VCASP VCTL XCA XCB XA XB ivconv
+xivconv VDD VSS VBPP VBPF VCASP VCTL XCA XCB XA XB ivconv
 xoutbuf VDD VSS VBPP VBNP XA XB OUTP OUTN outbuf
 
 * Amplitude loop
-xampsense VDD VSS VBPP VCASP VCTL YCA YCB VSUM ampsense
+xampsense VDD VSS VBPP VBPF VCASP VCTL YCA YCB VSUM ampsense
 xctrlamp VDD VSS VREF VSUM VCTL_AMP BIAS_OK VBPP VBNP ctrlamp
 
 * Test bus and control

@@ -36,8 +36,8 @@ in ``signoff/pending``.
      - VCTL is held at VSS until BIAS_OK, ``ctrlamp`` clamps I_E at 400 uA with a degenerated
        1/40 tail replica, and READY waits for BIAS_OK.
      - row function with the peak I_E and V_CE printed by top_tran; the project's rows
-       ready_without_reference and bias_ok_without_reference (top_noref, VREF at 0 from
-       power-up)
+       powerup_no_reference, powerup_bias_ok and powerup_vce (powerup, VREF at 0 for the first
+       40 us) and peak_vce (top_tran)
    * - DR4
      - The test-bus meter on VSUM or on R_u puts a pole inside a loop, and the floating bus
        dumps its old level onto VREF.

@@ -68,26 +68,6 @@ def test_missing_record_fails(tmp_path, capsys):
     assert "error:" in capsys.readouterr().err
 
 
-def test_without_reference_reads_ready_low():
-    data = record(ready_at=1.0)
-    result = toptran.without_reference(data)
-    assert result["ready_rose"] == 0 and result["bias_ok_rose"] == 0
-
-
-def test_without_reference_catches_ready():
-    data = record(ready_at=150e-6)
-    data["bias_ok"] = np.where(data["time"] > 80e-6, 3.3, 0.0)
-    result = toptran.without_reference(data)
-    assert result["ready_rose"] == 1 and result["bias_ok_rose"] == 1
-
-
-def test_output_following_a_rising_supply_is_not_a_rise():
-    data = record(ready_at=1.0)
-    data["vdd"] = np.minimum(3.3, data["time"] / 10e-6 * 3.3)
-    data["bias_ok"] = np.where(data["time"] < 2e-6, 0.6 * data["vdd"], 0.0)
-    assert toptran.without_reference(data)["bias_ok_rose"] == 0
-
-
 def test_peak_vce_while_biased_skips_the_unbiased_start():
     data = record()
     early = data["time"] < 40e-6

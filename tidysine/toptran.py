@@ -7,7 +7,9 @@ import numpy as np
 from .fit import MeasurementError, fit_sine, read_columns, record_path, report
 
 COLUMNS = ["time", "angle", "vout", "ready", "vdd", "vddd", "ivdd", "ivddd", "ivref", "isense",
-           "tail", "xca", "xcb", "yca", "ycb", "xe", "ye", "bias_ok"]
+           "tail", "xca", "xcb", "yca", "ycb", "xe", "ye", "bias_ok", "bias_en", "pd", "vref", "vcmi",
+           "iinp", "iinn"]
+EXTRA_COLUMNS = COLUMNS[18:]
 PERIOD = 100e-6
 BIASED_AMPS = 10e-6
 VOLTS_PER_DEG = 0.01
@@ -32,9 +34,62 @@ def ready_time(time, ready, supply, least):
     return None if len(high) == 0 else float(time[high[0]])
 
 
-def results(record):
+def network_vce(record):
+    """The larger V_CE of the two networks at each time point."""
+    return np.maximum(np.maximum(record["xca"], record["xcb"]) - record["xe"],
+                      np.maximum(record["yca"], record["ycb"]) - record["ye"])
+
+
+def first_time(time, condition, after=0.0):
+    """The first time at or after `after` where condition holds, else None."""
+    found = np.nonzero(condition & (time >= after))[0]
+    return None if len(found) == 0 else float(time[found[0]])
+
+
+def unsequenced_states(record, fit_end):
+    """Figures of the states the record shows besides the fitted period."""
     time = record["time"]
-    stop = time[-1]
+    vdd, vddd = record["vdd"], record["vddd"]
+    tail_amps = record["tail"] * record["isense"]
+    figures = {}
+
+    # Take VDD up with VDDD absent
+    vdd_only = (vdd > 0.99 * vdd.max()) & (vddd < 0.05)
+    if vdd_only.sum() >= 10:
+        input_amps = -(record["iinp"] + record["iinn"])
+        figures["vddd_absent_supply_ua"] = 1e6 * average(time, -record["ivdd"], vdd_only)
+        figures["vddd_absent_input_ua"] = 1e6 * average(time, input_amps, vdd_only)
+        figures["vddd_absent_vcmi_mv"] = 1e3 * float(np.abs(record["vcmi"][vdd_only]).max())
+        figures["vddd_absent_ie_ua"] = 1e6 * float(tail_amps[vdd_only].max())
+
+    # Take the bias start
+    enabled = first_time(time, (record["bias_en"] > vddd / 2) & (vddd > 0.8))
+    bias_ok = first_time(time, (record["bias_ok"] > vdd / 2) & (vdd > 2.5))
+    if enabled is not None and bias_ok is not None:
+        figures["bias_ok_after_enable_us"] = 1e6 * (bias_ok - enabled)
+        starting = (time >= enabled) & (time < bias_ok)
+        if starting.any():
+            figures["starting_peak_ie_ua"] = 1e6 * float(tail_amps[starting].max())
+            figures["starting_peak_vce_v"] = float(network_vce(record)[starting].max())
+
+    if fit_end is None:
+        return figures
+
+    # Take VREF lost with the clock stopped
+    lost = first_time(time, record["vref"] < 1.1, after=fit_end)
+    if lost is not None:
+        ok_fell = first_time(time, record["bias_ok"] < vdd / 2, after=lost)
+        ready_fell = first_time(time, record["ready"] < vddd / 2, after=lost)
+        figures["vref_lost_bias_ok_fall_us"] = float("nan") if ok_fell is None else 1e6 * (ok_fell - lost)
+        figures["vref_lost_ready_fall_us"] = float("nan") if ready_fell is None else 1e6 * (ready_fell - lost)
+        figures["vref_lost_ie_ua"] = 1e6 * float(tail_amps[-1])
+        figures["vref_lost_supply_ua"] = 1e6 * float(-record["ivdd"][-1])
+    return figures
+
+
+def results(record, fit_end=None):
+    time = record["time"]
+    stop = time[-1] if fit_end is None else fit_end
     start = stop - PERIOD
     inside = window(time, start, stop)
     ready = ready_time(time, record["ready"], record["vddd"], 0.8)
@@ -46,11 +101,10 @@ def results(record):
         raise MeasurementError("READY fell during the fitted period")
     fit = fit_sine(record["angle"][inside] / VOLTS_PER_DEG, record["vout"][inside])
     power = record["vdd"] * -record["ivdd"] + record["vddd"] * -record["ivddd"]
-    vce = np.maximum(np.maximum(record["xca"], record["xcb"]) - record["xe"],
-                     np.maximum(record["yca"], record["ycb"]) - record["ye"])
+    vce = network_vce(record)
     tail_amps = record["tail"] * record["isense"]
     biased = tail_amps > BIASED_AMPS
-    return {
+    figures = {
         "sine_error_pct": fit.conformance_pct,
         "sine_amplitude_v": fit.amplitude_v,
         "power_mw": 1e3 * average(time, power, inside),
@@ -61,28 +115,22 @@ def results(record):
         "peak_vce_biased_v": float(vce[biased].max()) if biased.any() else float("nan"),
         "vref_current_ua": 1e6 * average(time, -record["ivref"], inside),
     }
-
-
-def without_reference(record):
-    """With VREF at 0: whether READY or BIAS_OK ever rose, and the stresses meanwhile."""
-    vce = np.maximum(np.maximum(record["xca"], record["xcb"]) - record["xe"],
-                     np.maximum(record["yca"], record["ycb"]) - record["ye"])
-    return {
-        "ready_rose": int(ready_time(record["time"], record["ready"], record["vddd"], 0.8) is not None),
-        "bias_ok_rose": int(ready_time(record["time"], record["bias_ok"], record["vdd"], 2.5) is not None),
-        "peak_ie_ua": 1e6 * float((record["tail"] * record["isense"]).max()),
-        "peak_vce_v": float(vce.max()),
-    }
+    if all(name in record for name in EXTRA_COLUMNS):
+        figures.update(unsequenced_states(record, fit_end))
+    return figures
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    reference = "--no-reference" not in argv
-    argv = [word for word in argv if word != "--no-reference"]
+    fit_end = None
+    if "--fit-end" in argv:
+        at = argv.index("--fit-end")
+        fit_end = float(argv[at + 1])
+        argv = argv[:at] + argv[at + 2:]
 
     def measure(path):
         record = dict(zip(COLUMNS, read_columns(path, len(COLUMNS))))
-        return results(record) if reference else without_reference(record)
+        return results(record, fit_end)
 
     return report("top_tran", record_path(argv, "toptran.txt"), measure)
 

@@ -113,7 +113,7 @@ eight cores. The whole `.ci/run` took 27 minutes (150 CPU minutes).
 | conformance (one run; 30 mismatch samples run beside it) | 147 s |
 | testbus | 104 s |
 | top_tran | 594 s |
-| top_noref | 460 s |
+| powerup | not in that run (191 s alone) |
 | loop_ac | 316 s |
 | ebgen_ac | 13 s |
 | outbuf_ac | 1 s |
