@@ -97,10 +97,17 @@ xrs casp_top VCMB VSS rppd w=1u l=106.3u b=8 ; R_s, 0.6 V at 2.5 uA
 * Hold the fold sources off and their cascodes on while BIAS_OK is low
 * The network tails are off until BIAS_OK rises, so any fold current would pull the collectors
 * up to VDD. VCASP at VSS lets the fold loads pull the collectors down instead.
+* VBPF is released through a weak pass first, because a strong one would dump the fold-source
+* gate charge onto VBPP and dip every I_P mirror. The strong pass follows about 1 us later, so
+* VBPF is not left at a high impedance.
 xokn bias_ok_bar BIAS_OK VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; logic
 xokp bias_ok_bar BIAS_OK VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; logic
 xpf1 VBPF bias_ok_bar VBPP VDD sg13_hv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; pass, about 200 kOhm, so VBPF settles slowly and does not kick VBPP
 xpf2 VBPF BIAS_OK VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; switch
+xpf3 VBPF pass_late VBPP VDD sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; pass, on about 1 us after BIAS_OK
+xpf4 pass_late BIAS_OK VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; fast turn-off
+xpf5 pass_late BIAS_OK VSS VSS sg13_hv_nmos w=0.5u l=100u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; slow turn-on, a few uA
+xcpf pass_late VSS cap_cmim w=36u l=36u ; 2 pF
 xcsd VCASP bias_ok_bar VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; switch, takes the 2.5 uA replica current
 
 * Start both servos
