@@ -9,7 +9,7 @@ from .fit import MeasurementError, fit_sine, read_columns, record_path, report
 COLUMNS = ["time", "angle", "vout", "ready", "vdd", "vddd", "ivdd", "ivddd", "ivref", "isense",
            "tail", "xca", "xcb", "yca", "ycb", "xe", "ye", "bias_ok", "bias_en", "pd", "vref", "vcmi",
            "iinp", "iinn"]
-EXTRA_COLUMNS = COLUMNS[18:]
+STATE_COLUMNS = COLUMNS[18:]
 PERIOD = 100e-6
 BIASED_AMPS = 10e-6
 VOLTS_PER_DEG = 0.01
@@ -46,7 +46,7 @@ def first_time(time, condition, after=0.0):
     return None if len(found) == 0 else float(time[found[0]])
 
 
-def unsequenced_states(record, fit_end):
+def other_states(record, fit_end):
     """Figures of the states the record shows besides the fitted period."""
     time = record["time"]
     vdd, vddd = record["vdd"], record["vddd"]
@@ -115,8 +115,8 @@ def results(record, fit_end=None):
         "peak_vce_biased_v": float(vce[biased].max()) if biased.any() else float("nan"),
         "vref_current_ua": 1e6 * average(time, -record["ivref"], inside),
     }
-    if all(name in record for name in EXTRA_COLUMNS):
-        figures.update(unsequenced_states(record, fit_end))
+    if all(name in record for name in STATE_COLUMNS):
+        figures.update(other_states(record, fit_end))
     return figures
 
 
