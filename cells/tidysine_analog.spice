@@ -14,7 +14,7 @@
 + DRIVE_A GATE_A DRIVE_B GATE_B
 
 * Bias
-xebgen VDD VSS VDDD VREF EN_H ENB_H VBP VBPC VBN VBPP VBNP VCASP VCMB VCMI RUT RUB BIAS_OK VDDD_OK S1 S1 S2 S2
+xebgen VDD VSS VDDD VREF EN_H ENB_H VBP VBPC VBN VBPP VBPF VBNP VCASP VCMB VCMI RUT RUB BIAS_OK VDDD_OK S1 S1 S2 S2
 + VCMI VCMB ebgen
 
 * Angle path
@@ -23,11 +23,11 @@ xvtoi A B XL XR VDD VSS VBP VBN DRIVE_A GATE_A DRIVE_B GATE_B vtoi
 xcore VDD VSS VBP VBPC VBN VCMB VCTL XL XR XCA XCB YCA YCB core
 
 * Output path
-xivconv VDD VSS VBPP VCASP VCTL XCA XCB XA XB ivconv
+xivconv VDD VSS VBPP VBPF VCASP VCTL XCA XCB XA XB ivconv
 xoutbuf VDD VSS VBPP VBNP XA XB OUTP OUTN outbuf
 
 * Amplitude loop
-xampsense VDD VSS VBPP VCASP VCTL YCA YCB VSUM ampsense
+xampsense VDD VSS VBPP VBPF VCASP VCTL YCA YCB VSUM ampsense
 xctrlamp VDD VSS VREF VSUM VCTL_AMP BIAS_OK VBPP VBNP ctrlamp
 
 * Test bus and control
