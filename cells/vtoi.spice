@@ -51,7 +51,7 @@ xrcb comp_b out_b VSS rppd w=1u l=40u
 
 * Hold the follower gates low in power-down
 * With VBP at VDD the amplifiers have no bias and their outputs would float, so a weak
-* always-on pull-down (about 0.5 uA) defines them without a logic signal.
+* always-on pull-down (1.2 to 1.8 uA of the 6 uA load) defines them without a logic signal.
 xpda GATE_A VDD VSS VSS sg13_hv_nmos w=0.5u l=100u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xpdb GATE_B VDD VSS VSS sg13_hv_nmos w=0.5u l=100u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
