@@ -30,8 +30,8 @@ xdut VDD 0 VDDD VREF INP INN OUTP OUTN TBUSP TBUSN BIAS_EN TE0 TE1 TE2 TE3 BIAS_
 + drive_a gate_a drive_b gate_b tidysine_blocks
 
 * Series voltage injection between each servo amplifier and its follower gate
-* The gate is a small capacitance, far above the amplifier's output impedance near unity gain, so
-* -v(drive)/v(gate) gives the loop gain; the idle probe closes its loop exactly.
+* The gate's impedance, a small capacitance, stays far above the amplifier's output impedance near
+* unity gain, so -v(drive)/v(gate) gives the loop gain; the idle probe closes its loop exactly.
 vprobe_a gate_a drive_a dc 0 ac 0
 vprobe_b gate_b drive_b dc 0 ac 0
 
