@@ -2,8 +2,8 @@
 .subckt ampsense VDD VSS VBPP VBPF VCASP VCTL YCA YCB VSUM
 
 * Tail replica, I_E/2
-xmrep rep VCTL rs VSS sg13_hv_nmos w=20u l=4u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u ; half the network tail
-xrrep rs VSS VSS rppd w=1u l=15.3u ; one 4k unit, half the tail's degeneration
+xmrep rep VCTL rs VSS sg13_hv_nmos w=40u l=4u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u ; half the network tail
+xrrep rs VSS VSS rppd w=1u l=7.65u ; one 2k unit, half the tail's degeneration
 xmrd rep rep VDD VDD sg13_hv_pmos w=40u l=1u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u
 
 * Fold sources, I_F = I_E/2 + I_0

@@ -37,9 +37,9 @@ xqx6a XCB XR xe VSS npn13G2
 xqx6b XCB XR xe VSS npn13G2
 
 * X tail
-xmtx xe VCTL xs VSS sg13_hv_nmos w=40u l=4u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u ; I_E 90 to 400 uA, long L keeps I_E flat as the emitters move
-xrsx1 xs VSS VSS rppd w=1u l=15.3u ; two 4k units, 2k: tames the loop's gain and matches the tails
-xrsx2 xs VSS VSS rppd w=1u l=15.3u
+xmtx xe VCTL xs VSS sg13_hv_nmos w=80u l=4u ng=1 as=27.2p ad=27.2p ps=160.68u pd=160.68u ; I_E 90 to 400 uA, long L keeps I_E flat as the emitters move, wide so it stays saturated under 1.0 V hot
+xrsx1 xs VSS VSS rppd w=1u l=7.65u ; two 2k units, 1k: tames the loop's gain and matches the tails
+xrsx2 xs VSS VSS rppd w=1u l=7.65u
 
 * Y string, held at 90 deg
 xry1 YL yn2 VSS rsil w=1u l=436u  ; R, identical to the X string
@@ -79,9 +79,9 @@ xqy6a YCB YR ye VSS npn13G2
 xqy6b YCB YR ye VSS npn13G2
 
 * Y tail, twin of the X tail
-xmty ye VCTL ys VSS sg13_hv_nmos w=40u l=4u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u ; matches the X tail
-xrsy1 ys VSS VSS rppd w=1u l=15.3u
-xrsy2 ys VSS VSS rppd w=1u l=15.3u
+xmty ye VCTL ys VSS sg13_hv_nmos w=80u l=4u ng=1 as=27.2p ad=27.2p ps=160.68u pd=160.68u ; matches the X tail
+xrsy1 ys VSS VSS rppd w=1u l=7.65u
+xrsy2 ys VSS VSS rppd w=1u l=7.65u
 
 * Layout dummies, every terminal on a supply, so LVS drops them: one string segment at each end of
 * the resistor array, one bipolar unit at each row end, one source at each end of the PMOS row, one
@@ -98,6 +98,6 @@ xmdum3 VSS VSS VSS VSS sg13_hv_nmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd
 xmdum4 VSS VSS VSS VSS sg13_hv_nmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xmdum5 VSS VSS VSS VSS sg13_hv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmdum6 VSS VSS VSS VSS sg13_hv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xrdum3 VSS VSS VSS rppd w=1u l=15.3u
-xrdum4 VSS VSS VSS rppd w=1u l=15.3u
+xrdum3 VSS VSS VSS rppd w=1u l=7.65u
+xrdum4 VSS VSS VSS rppd w=1u l=7.65u
 .ends core

@@ -18,8 +18,8 @@ xrz cz VCTL VSS rppd w=1u l=76u ; about 20k
 
 * Clamp: a 1/40 tail replica against 10 uA; once VCTL asks for more than 400 uA, xmcp shunts it
 xmcs clampd VBPP VDD VDD sg13_hv_pmos w=4u l=2u ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 10 uA
-xmcr clampd VCTL clamps VSS sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1/40 of the network tail
-xrcr clamps VSS VSS rppd w=1u l=306u ; 80k, 40 times the tail's degeneration
+xmcr clampd VCTL clamps VSS sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 1/40 of the network tail
+xrcr clamps VSS VSS rppd w=1u l=153u ; 40k, 40 times the tail's degeneration
 xmcp VSS clampd VCTL VCTL sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; off while clampd sits at VDD
 
 * Hold VCTL at VSS while BIAS_OK is low
