@@ -29,8 +29,8 @@ cmeterp TBUSP 0 10p
 rmetern TBUSN 0 10meg
 cmetern TBUSN 0 10p
 
-* Sense calibration: the tail's 2k degeneration at this corner
+* Sense calibration: the tail's 1k degeneration at this corner
 vsense sensesrc 0 1
-xrsense1 sensesrc sensemid 0 rppd w=1u l=15.3u
-xrsense2 sensesrc sensemid 0 rppd w=1u l=15.3u
+xrsense1 sensesrc sensemid 0 rppd w=1u l=7.65u
+xrsense2 sensesrc sensemid 0 rppd w=1u l=7.65u
 vsensem sensemid 0 0
