@@ -45,25 +45,28 @@ signoff: rtl gds
 	$(SIGNOFF) run $(CORE_CONFIG)
 
 # Run each block's shortest bench at the crossings, outside CI
-# Runs of one bench go one after another, because a bench's run folder is shared by its corners.
+# Each run has its own folder, so the runs go in parallel, the longest benches first. A failed run
+# is logged and the others go on.
 CROSSINGS_CONFIG := crossings/crossings.toml
-CROSSING_BENCHES := conformance testbus loop_ac vtoi_ac ebgen_ac ebgen_start outbuf_ac powerup
-CM_BENCHES := conformance vtoi_ac
+CROSSING_BENCHES := vtoi_ac powerup loop_ac conformance testbus ebgen_start ebgen_ac outbuf_ac
+CM_BENCHES := conformance testbus
 CROSSINGS := slow_cold@3.6 fast_hot@3.0 mos_ss_res_bcs_cold mos_ss_res_bcs_hot mos_ff_res_wcs_cold mos_ff_res_wcs_hot
 CM_CROSSINGS := slow_cold_cm_1v0 slow_cold_cm_2v0 fast_hot_cm_1v0 fast_hot_cm_2v0
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach crossing,$(CROSSINGS),$(bench)+$(crossing))) \
+	$(foreach bench,$(CM_BENCHES),$(foreach crossing,$(CM_CROSSINGS),$(bench)+$(crossing)))
+CROSSING_JOBS ?= 8
 
-crossings: rtl
+crossings: rtl gds
 	mkdir -p $(BUILD)/crossings
-	$(MAKE) -j8 $(patsubst %,$(BUILD)/crossings/%.log,$(CROSSING_BENCHES))
+	$(MAKE) -j$(CROSSING_JOBS) $(patsubst %,$(BUILD)/crossings/%.log,$(CROSSING_RUNS))
+	@echo "crossings: $$(grep -l FAILED $(BUILD)/crossings/*.log | wc -l) of $(words $(CROSSING_RUNS)) runs failed; logs in $(BUILD)/crossings"
 
 $(BUILD)/crossings/%.log: FORCE
-	@for crossing in $(CROSSINGS) $(if $(filter $*,$(CM_BENCHES)),$(CM_CROSSINGS)); do \
-	  corner=$${crossing%@*}; supply=$${crossing#*@}; at=""; \
-	  [ "$$supply" = "$$crossing" ] || at="--at vdd=$$supply"; \
-	  echo "crossing $* $$crossing"; \
-	  $(SIGNOFF) sim $(CROSSINGS_CONFIG) $* --corner $$corner $$at --samples 0 || echo "crossing $* $$crossing FAILED"; \
-	done > $@ 2>&1
-	@echo "crossings: $* done, $$(grep -c FAILED $@ || true) failed runs, log in $@"
+	@run="$*"; bench=$${run%%+*}; crossing=$${run#*+}; corner=$${crossing%@*}; supply=$${crossing#*@}; \
+	at=""; [ "$$supply" = "$$crossing" ] || at="--at vdd=$$supply"; \
+	echo "crossings: $$bench at $$crossing"; \
+	$(SIGNOFF) sim $(CROSSINGS_CONFIG) $$bench --corner $$corner $$at --samples 0 --out $(BUILD)/crossings/$$run > $@ 2>&1 \
+	  || echo "crossing $$bench $$crossing FAILED" >> $@
 
 FORCE:
 
