@@ -69,12 +69,10 @@ vprobe_cmi_n cmi_in_n vcmi_n dc 0 ac 0
 vprobe_cmb_n cmb_in_n vcmb_n dc 0 ac 0
 
 * Break each servo between its amplifier output and the follower gate
-lbi_n gi_n fi_n 1T
-cbi_n fi_n inj_i_n 1T
-vinj_i_n inj_i_n 0 dc 0 ac 0
-lbp_n gp_n fp_n 1T
-cbp_n fp_n inj_p_n 1T
-vinj_p_n inj_p_n 0 dc 0 ac 0
+* A series source at the gate, a MOS gate far above the amplifier's output impedance, gives the
+* loop gain as -v(g)/v(f) and leaves the DC path a wire, so the transient start finds the bias.
+vinj_i_n fi_n gi_n dc 0 ac 0
+vinj_p_n fp_n gp_n dc 0 ac 0
 
 * Test mode, channel 3 on the bus and the meter
 xtest vdd 0 vddd vref en enb vbp_t vbpc_t vbn_t vbpp_t vbpf_t vbnp_t vcasp_t vcmb_t vcmi_t rut_t rub_t ok_t vok_t
@@ -85,12 +83,8 @@ rinnt cm inn_t 1k
 xattt inp_t inn_t vcmi_t a_t b_t 0 attenuator
 
 * Break the servos as in normal mode
-lbi_t gi_t fi_t 1T
-cbi_t fi_t inj_i_t 1T
-vinj_i_t inj_i_t 0 dc 0 ac 0
-lbp_t gp_t fp_t 1T
-cbp_t fp_t inj_p_t 1T
-vinj_p_t inj_p_t 0 dc 0 ac 0
+vinj_i_t fi_t gi_t dc 0 ac 0
+vinj_p_t fp_t gp_t dc 0 ac 0
 vsig sig 0 1.0
 xmux vdd 0 0 0 0 vdd vdd vdd vdd 0 sig sig sig sig sig vref rut_t rub_t busp busn testmux
 rmp busp 0 10meg
@@ -100,13 +94,18 @@ cmn busn 0 10p
 
 .control
 set noaskquit
-echo "running the operating point and four servo loop gains"
+echo "running the operating point and the loop gains"
+
+* Find the operating point by a transient with the supplies ramped in 2 us, as the other DC benches
+* do: at slow_cold gmin stepping ended in a state where no loop crossed unity gain
+optran 1 0 0 2n 10u 2u
 op
 let i_ru_ua = 1e6*(v(rut_n) - v(rub_n))/3000
 let vcmi_v = v(vcmi_n)
 let vcmb_v = v(vcmb_n)
 print i_ru_ua vcmi_v vcmb_v
 set worst = 999
+set missed = 0
 foreach loop i_n p_n i_t p_t
   echo "breaking loop $loop"
   alter vinj_$loop acmag = 1
@@ -114,8 +113,15 @@ foreach loop i_n p_n i_t p_t
   let loopgain = -v(g$loop)/v(f$loop)
   let magdb = db(loopgain)
   let phase = 180/pi*cph(loopgain)
+  let unity_hz = 0
+  let phase_at_unity = 0
   meas ac unity_hz when magdb=0 fall=1
-  meas ac phase_at_unity find phase at=unity_hz
+  if unity_hz > 0
+    meas ac phase_at_unity find phase at=unity_hz
+  else
+    echo "no unity-gain crossing in this loop"
+    set missed = 1
+  end
   let pm = 180 + phase_at_unity
   let unity_mhz = unity_hz/1e6
   let dcgain = magdb[0]
@@ -139,8 +145,15 @@ foreach cm 1 2
     let loopgain = -v(v{$buffer}_n)/v({$buffer}_in_n)
     let magdb = db(loopgain)
     let phase = 180/pi*cph(loopgain)
+    let unity_hz = 0
+    let phase_at_unity = 0
     meas ac unity_hz when magdb=0 fall=1
-    meas ac phase_at_unity find phase at=unity_hz
+    if unity_hz > 0
+      meas ac phase_at_unity find phase at=unity_hz
+    else
+      echo "no unity-gain crossing in this loop"
+      set missed = 1
+    end
     let pm = 180 + phase_at_unity
     let unity_mhz = unity_hz/1e6
     let dcgain = magdb[0]
@@ -156,6 +169,10 @@ foreach cm 1 2
 end
 
 * Report the worst of all the loops
-echo "phase_margin_deg = $worst"
+if $missed = 0
+  echo "phase_margin_deg = $worst"
+else
+  echo "a loop gave no unity-gain crossing, so no phase margin is reported"
+end
 .endc
 .end

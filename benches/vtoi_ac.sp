@@ -52,11 +52,14 @@ let follower_vds_a_v = v(xdut.xl) - v(xdut.xvtoi.src_a)
 let follower_vds_b_v = v(xdut.xr) - v(xdut.xvtoi.src_b)
 print i_ru_ua vcmi_v vcmb_v follower_vds_a_v follower_vds_b_v
 
-* Break each servo in turn at each case, the other servo closed
+* Break each servo in turn at each common mode, the other servo closed
+* The circuit is mirror-symmetric, so servo a at -180 deg is servo b at +180 deg. Breaking both
+* servos at +180 deg covers each servo at both signs with half the operating-point searches.
 set worst = 999
+set missed = 0
 foreach cm 1 2
   set sign = 1
-  foreach angle p180 m180
+  foreach angle p180
     let angle_v = 1.8*$sign
     alter vcm dc = $cm
     alter vangle dc = $&angle_v
@@ -67,8 +70,15 @@ foreach cm 1 2
       let loopgain = -v(drive_$side)/v(gate_$side)
       let magdb = db(loopgain)
       let phase = 180/pi*cph(loopgain)
+      let unity_hz = 0
+      let phase_at_unity = 0
       meas ac unity_hz when magdb=0 fall=1
-      meas ac phase_at_unity find phase at=unity_hz
+      if unity_hz > 0
+        meas ac phase_at_unity find phase at=unity_hz
+      else
+        echo "no unity-gain crossing in this loop"
+        set missed = 1
+      end
       let margin = 180 + phase_at_unity
       let unity_mhz = unity_hz/1e6
       let dc_gain = magdb[0]
@@ -85,7 +95,11 @@ foreach cm 1 2
   end
 end
 
-* Report the worst of the eight loops
-echo "phase_margin_deg = $worst"
+* Report the worst of the four loops
+if $missed = 0
+  echo "phase_margin_deg = $worst"
+else
+  echo "a loop gave no unity-gain crossing, so no phase margin is reported"
+end
 .endc
 .end
