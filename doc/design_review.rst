@@ -71,7 +71,7 @@ in ``signoff/pending``.
        models.
      - serious
      - The core gets a configuration of its own, ``signoff/core.toml``.
-     - planned: the core's layout
+     - ``signoff/core.toml`` (DRC, LVS, extraction and row core_conformance) in CI
    * - DR10
      - A buffer loop bench that breaks one side while the other holds judges half the load.
      - serious
@@ -92,7 +92,7 @@ in ``signoff/pending``.
      - The CI time estimate left out the planted faults and several benches.
      - minor
      - Faults aim at short benches.
-     - planned: CI's own time once the faults exist
+     - CI's own time, in the README (two of the four planted faults exist)
    * - DR14
      - The start-up row times the currents to 1 % of the run's own last value, so a servo stuck
        at the start-up device's tenth of the current passes.
@@ -100,7 +100,8 @@ in ``signoff/pending``.
      - ebgen_start times I and I_P to 1 % of their targets VREF/(16 R_u) and VREF/R_P, taken
        from resistors of the same geometry at the corner, and fails when either never arrives or
        BIAS_OK is low at the end.
-     - row ebgen_startup
+     - row ebgen_startup, and the planted fault servo_follower_on_start_node, which leaves the
+       generator at its start-up current
    * - DR15
      - The V-to-I pair's emitter resistance, about 9 % of R_deg, moves the angle scale: 90 deg of
        the network falls at an input of 86.3 deg at slow_cold and 95.4 deg at fast_hot, and the
@@ -114,8 +115,9 @@ in ``signoff/pending``.
      - At fast_hot with VDD at 3.0 V the conformance and test-bus benches found no operating
        point, and three benches converged only through the transient fallback.
      - serious
-     - See the design notes for the cause and the mend.
-     - the crossing runs in ``doc/crossings.rst``
+     - The VDDD detector's pull-up had its gate on VDDD, so while both supplies ramped from 0 its
+       node was held only by leakage and reached -3.4 V. Its gate is now on VSS.
+     - the crossing runs in ``doc/crossings.rst``, conformance and test bus at fast_hot and 3.0 V
    * - DR17
      - The order a channel sees (driver live, VDDD first, bias enabled during the VDD ramp) was
        never simulated.

@@ -76,3 +76,29 @@ def test_peak_vce_while_biased_skips_the_unbiased_start():
     result = toptran.results(data)
     assert result["peak_vce_v"] == pytest.approx(1.6)
     assert result["peak_vce_biased_v"] == pytest.approx(1.2)
+
+
+def vref_lost_record(bias_ok_fall=0.4e-6, ready_fall=0.5e-6):
+    """VREF falls at 250 us, after a period fitted up to 240 us; BIAS_OK and READY follow."""
+    data = record()
+    time = data["time"]
+    lost = 250e-6
+    data["vref"] = np.where(time < lost, 1.2, 0.0)
+    data["bias_ok"] = np.where(time < lost + bias_ok_fall, 3.3, 0.0)
+    data["ready"] = np.where((time >= 110e-6) & (time < lost + ready_fall), 1.2, 0.0)
+    return data
+
+
+def test_fit_end_moves_the_fitted_period():
+    data = vref_lost_record()
+    result = toptran.results(data, fit_end=240e-6)
+    assert result["sine_error_pct"] < 0.01
+    with pytest.raises(MeasurementError, match="READY fell"):
+        toptran.results(data)
+
+
+@pytest.mark.parametrize("bias_ok_fall, ready_fall", [(0.4e-6, 0.6e-6), (0.6e-6, 0.8e-6)])
+def test_vref_lost_times_follow_the_record(bias_ok_fall, ready_fall):
+    result = toptran.results(vref_lost_record(bias_ok_fall, ready_fall), fit_end=240e-6)
+    assert result["vref_lost_bias_ok_fall_us"] == pytest.approx(1e6 * bias_ok_fall, abs=0.06)
+    assert result["vref_lost_ready_fall_us"] == pytest.approx(1e6 * ready_fall, abs=0.06)
