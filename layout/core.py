@@ -29,7 +29,9 @@ DEGENERATION_L = 7.65
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "gds"
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+if "PDK_ROOT" not in os.environ:
+    raise SystemExit("core: set PDK_ROOT to the folder that holds ihp-sg13g2")
+KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
 
 ACTIV, POLY, CONT, PSD, NWELL, TGO = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0), (44, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0)}
