@@ -12,8 +12,8 @@ rref refsrc VREF 1k
 vcm cm 0 {vcm_in}
 
 * Angle through the driver's 1 kOhm a line
-einp inpsrc 0 vol='v(cm)*(1 + v(angle)/3)'
-einn innsrc 0 vol='v(cm)*(1 - v(angle)/3)'
+einp inpsrc 0 vol='v(cm) + v(angle)/2'
+einn innsrc 0 vol='v(cm) - v(angle)/2'
 rinp inpsrc INP 1k
 rinn innsrc INN 1k
 

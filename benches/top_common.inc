@@ -9,8 +9,8 @@
 * power-up state.
 vangle angle 0 pwl(0 0 25u 0.9 75u -0.9 125u 0.9 175u -0.9 225u 0.9 275u -0.9 325u 0.9 375u -0.9)
 vcm cm 0 1.5
-einp inpsrc 0 vol='v(cm)*(1 + v(angle)/3)'
-einn innsrc 0 vol='v(cm)*(1 - v(angle)/3)'
+einp inpsrc 0 vol='v(cm) + v(angle)/2'
+einn innsrc 0 vol='v(cm) - v(angle)/2'
 rinp inpsrc INP 1k
 rinn innsrc INN 1k
 
