@@ -176,7 +176,8 @@ in ``signoff/pending``.
      - Rows ordered X Y X Y are not common centroid.
      - minor
      - ABBA order for string units, sources and tails in the core's layout script.
-     - ``layout/core.py``, read; core_conformance on the extracted core
+     - the placement order of each group in ``layout/core.py``, read; core_conformance on the
+       extracted core
    * - DR26
      - BIAS_OK rested on two checks against levels made from VREF, which are 0 V without VREF.
      - minor

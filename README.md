@@ -85,8 +85,8 @@ Aims that are not rows of the specification:
 |---|---|
 | Angle scale error at most 0.5 % at every corner and at 3.0 and 3.6 V | 0.067 % at tt and 0.325 % at fast_hot; 0.818 % at slow_cold, missed. The rest follows the network's E_B/V_T at -40 C (design notes) |
 | Harmonic distortion at most -55 dB | -74.2 dB at tt and -61.1 dB at fast_hot; -52.5 dB at slow_cold, missed with the angle scale |
-| CI at most 25 minutes on 8 cores | missed: run A alone took 31 minutes (1868 s), with hand runs sharing the cores; the three attempts are in the design notes |
-| top_tran at most 5 minutes | 18 minutes at tt with the extracted core, missed |
+| CI at most 25 minutes on 8 cores | missed: `.ci/run` on a clean clone of commit 5786019 took 38.9 minutes (243 CPU minutes); the three attempts are in the design notes |
+| top_tran at most 5 minutes | 19 minutes at tt and 24 minutes at slow_cold with the extracted core in the same CI run, missed |
 
 The crossings of the specification's ranges (slow_cold at 3.6 V, fast_hot at 3.0 V, MOS against
 passives at both ends of the temperature range, input common modes of 1.0 and 2.0 V) were run
@@ -95,7 +95,7 @@ each run with its figures.
 
 ## Use
 
-You need the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice 45 with its XSPICE
+You need the IHP SG13G2 kit in the folder named by `PDK_ROOT`, ngspice 45 with its XSPICE
 `d_cosim` and Icarus Verilog 13, KLayout with the kit's PCells, Python 3 with numpy, scipy and
 gdstk, and the project's sign-off command `signoff`. `signoff` is a tool this project needs and
 does not contain: it runs the benches over the corners and mismatch, checks the drawn core's DRC
@@ -134,19 +134,20 @@ decks in `benches/` and can be run one at a time with
 
 ## Bench run times
 
-Wall-clock time of each bench at tt in run A, with up to eight ngspice runs sharing eight cores.
+Wall-clock time of each bench at tt in `.ci/run` on a clean clone of commit 5786019 (38.9 minutes
+in all, 243 CPU minutes on 8 cores), with up to eight ngspice runs sharing the cores. Both
+sign-off configurations ended as the tables above say: `signoff/tidysine.toml` in SIGNOFF OPEN with
+every failure listed in `signoff/pending`, and `signoff/core.toml` in SIGNOFF PASS.
 
 | Bench | Time at tt |
 |---|---|
-| top_tran | 1068 s |
-| vtoi_ac (eight loops then, four now) | 753 s |
-| loop_ac | 429 s |
-| powerup | 217 s |
-| conformance (one run; 30 mismatch samples run beside it) | 169 s |
-| testbus | 96 s |
-| ebgen_start | 61 s |
-| ebgen_ac (plain operating point then, a transient start now) | 34 s |
-| outbuf_ac | under 1 s |
-
-Run B took 2 minutes 45 seconds for DRC, LVS, extraction, the core's row at three corners and
-its planted fault.
+| top_tran (1424 s at slow_cold, the longest run) | 1155 s |
+| loop_ac | 528 s |
+| vtoi_ac | 445 s |
+| ebgen_ac | 444 s |
+| powerup | 233 s |
+| conformance (one run; 30 mismatch samples run beside it) | 182 s |
+| testbus | 136 s |
+| ebgen_start | 83 s |
+| outbuf_ac | 1 s |
+| the core's configuration: DRC, LVS, extraction, core_conformance at three corners, its fault | about 3 minutes |
