@@ -5,6 +5,7 @@ import sys
 import numpy as np
 
 from .fit import MeasurementError, figures, read_columns, record_path, report
+from .toptran import network_vce
 
 COLUMNS = ["time", "angle", "vout", "xca", "xcb", "yca", "ycb", "xe", "ye", "xa", "xb", "xl", "xr", "xn3", "xn4", "vsum"]
 R_L = 20e3
@@ -45,8 +46,7 @@ def sweep_average(time, angle_volts, vout):
 
 def headroom(record):
     """Peak V_CE, least collector-to-base voltage and least fold current over the sweep."""
-    vce = np.maximum(np.maximum(record["xca"], record["xcb"]) - record["xe"],
-                     np.maximum(record["yca"], record["ycb"]) - record["ye"])
+    vce = network_vce(record)
     base = np.max([record[name] for name in ("xl", "xr", "xn3", "xn4")], axis=0)
     vcb = np.minimum(record["xca"], record["xcb"]) - base
     fold = np.minimum(record["xa"], record["xb"]) / R_L
