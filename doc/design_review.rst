@@ -5,7 +5,7 @@ The plan was reviewed before design by reading it against the specification, and
 time later in the same way. Each finding below holds a failing case, the fix taken in the design and
 the test or run that covers it. "Planned" means the part that covers it is not built yet and stands
 in ``signoff/pending``. The figures of DR15 to DR26 come from the first circuit, on its schematic:
-its sign-off run of commit 26cfab9, top_tran's settled period of that run, and estimates of the
+its clean-clone CI run of commit b37455e, top_tran's settled period of that run, and estimates of the
 review by hand calculation (the 2.6 % of DR23 and the 0.235 V of DR24).
 
 .. list-table::
