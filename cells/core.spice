@@ -22,19 +22,31 @@ xmcx4 xn4 VBPC xc4 VDD sg13_hv_pmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u 
 xmsx5 xc5 VBP VDD VDD sg13_hv_pmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u ; I
 xmcx5 xn5 VBPC xc5 VDD sg13_hv_pmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u ; cascode, V_SD of the source equals its reference's
 
-* X network, two separate units a position so their mismatch averages
+* X network, four separate units a position so their area mismatch averages
 xqx1a XCA XL xe VSS npn13G2  ; position 1, odd collectors to XCA
 xqx1b XCA XL xe VSS npn13G2
+xqx1c XCA XL xe VSS npn13G2
+xqx1d XCA XL xe VSS npn13G2
 xqx2a XCB xn2 xe VSS npn13G2 ; position 2, even collectors to XCB
 xqx2b XCB xn2 xe VSS npn13G2
+xqx2c XCB xn2 xe VSS npn13G2
+xqx2d XCB xn2 xe VSS npn13G2
 xqx3a XCA xn3 xe VSS npn13G2
 xqx3b XCA xn3 xe VSS npn13G2
+xqx3c XCA xn3 xe VSS npn13G2
+xqx3d XCA xn3 xe VSS npn13G2
 xqx4a XCB xn4 xe VSS npn13G2
 xqx4b XCB xn4 xe VSS npn13G2
+xqx4c XCB xn4 xe VSS npn13G2
+xqx4d XCB xn4 xe VSS npn13G2
 xqx5a XCA xn5 xe VSS npn13G2
 xqx5b XCA xn5 xe VSS npn13G2
+xqx5c XCA xn5 xe VSS npn13G2
+xqx5d XCA xn5 xe VSS npn13G2
 xqx6a XCB XR xe VSS npn13G2
 xqx6b XCB XR xe VSS npn13G2
+xqx6c XCB XR xe VSS npn13G2
+xqx6d XCB XR xe VSS npn13G2
 
 * X tail
 xmtx xe VCTL xs VSS sg13_hv_nmos w=80u l=4u ng=1 as=27.2p ad=27.2p ps=160.68u pd=160.68u ; I_E 90 to 400 uA, long L keeps I_E flat as the emitters move, wide so it stays saturated under 1.0 V hot
@@ -67,16 +79,28 @@ xmyr YR VBN VSS VSS sg13_hv_nmos w=4u l=4u ng=1 m=11 as=1.36p ad=1.36p ps=8.68u 
 * Y network
 xqy1a YCA YL ye VSS npn13G2
 xqy1b YCA YL ye VSS npn13G2
+xqy1c YCA YL ye VSS npn13G2
+xqy1d YCA YL ye VSS npn13G2
 xqy2a YCB yn2 ye VSS npn13G2
 xqy2b YCB yn2 ye VSS npn13G2
+xqy2c YCB yn2 ye VSS npn13G2
+xqy2d YCB yn2 ye VSS npn13G2
 xqy3a YCA yn3 ye VSS npn13G2
 xqy3b YCA yn3 ye VSS npn13G2
+xqy3c YCA yn3 ye VSS npn13G2
+xqy3d YCA yn3 ye VSS npn13G2
 xqy4a YCB yn4 ye VSS npn13G2
 xqy4b YCB yn4 ye VSS npn13G2
+xqy4c YCB yn4 ye VSS npn13G2
+xqy4d YCB yn4 ye VSS npn13G2
 xqy5a YCA yn5 ye VSS npn13G2
 xqy5b YCA yn5 ye VSS npn13G2
+xqy5c YCA yn5 ye VSS npn13G2
+xqy5d YCA yn5 ye VSS npn13G2
 xqy6a YCB YR ye VSS npn13G2
 xqy6b YCB YR ye VSS npn13G2
+xqy6c YCB YR ye VSS npn13G2
+xqy6d YCB YR ye VSS npn13G2
 
 * Y tail, twin of the X tail
 xmty ye VCTL ys VSS sg13_hv_nmos w=80u l=4u ng=1 as=27.2p ad=27.2p ps=160.68u pd=160.68u ; matches the X tail
@@ -92,6 +116,10 @@ xqdum1 VSS VSS VSS VSS npn13G2
 xqdum2 VSS VSS VSS VSS npn13G2
 xqdum3 VSS VSS VSS VSS npn13G2
 xqdum4 VSS VSS VSS VSS npn13G2
+xqdum5 VSS VSS VSS VSS npn13G2
+xqdum6 VSS VSS VSS VSS npn13G2
+xqdum7 VSS VSS VSS VSS npn13G2
+xqdum8 VSS VSS VSS VSS npn13G2
 xmdum1 VDD VDD VDD VDD sg13_hv_pmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 xmdum2 VDD VDD VDD VDD sg13_hv_pmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 xmdum3 VSS VSS VSS VSS sg13_hv_nmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u

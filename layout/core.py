@@ -26,6 +26,7 @@ SINK_LEFT = 21          # xmyl m
 SINK_RIGHT = 11         # xmyr m
 DEGENERATION_W = 1.0    # xrsx1, xrsx2, xrsy1, xrsy2: rppd
 DEGENERATION_L = 7.65
+NPN_UNITS = 4           # xqx1a..xqy6d: separate npn13G2 units a network position, two a band
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "gds"
@@ -297,68 +298,77 @@ def main():
     hwire(4, y_low, 0.5, x + 1.0, 0.6)
     hwire(4, y_tail_vss, 0.5, x_first + len(order) * (tail.width + MOS_GAP), 0.6)
 
-    # Place the bipolar networks in two rows, each Y unit at its X twin's mirrored place
+    # Place the bipolar networks in bands of two rows, each Y unit at its X twin's mirrored place. Every band
+    # repeats the same order, so a base riser serves the same column in each band.
     bases = {"x": ["XL", "xn2", "xn3", "xn4", "xn5", "XR"], "y": ["YL", "yn2", "yn3", "yn4", "yn5", "YR"]}
     upper = ["x1", "y2", "x3", "y4", "x5", "y6", "x6", "y5", "x4", "y3", "x2", "y1"]
     lower = [("y" if name[0] == "x" else "x") + name[1] for name in upper]
-    y_lower_channel = 31.0
-    lower_tracks = Tracks(y_lower_channel, ["xe", "ye", "XCA", "XCB", "YCA", "YCB"])
-    y_low_row = y_lower_channel + 5 + 0.5 + 3.78
-    middle_tracks = Tracks(snap(y_low_row + 3.33 + 0.7), bases["x"] + bases["y"])
-    y_up_row = snap(middle_tracks.y["YR"] + 0.7 + 3.33)
-    upper_tracks = Tracks(snap(y_up_row + 3.78 + 0.8), ["XCA", "XCB", "YCA", "YCB"])
     x_npn = 16.0
     risers = {}
-    for row, names, y, flip in (("upper", upper, y_up_row, False), ("lower", lower, y_low_row, True)):
-        sign = -1 if flip else 1
-        for n, name in enumerate(["dummy"] + names + ["dummy"]):
-            x = x_npn + n * NPN_PITCH
-            top.add(gdstk.Reference(npn, (x, y), x_reflection=flip))
-            base_y, collector_y = y - 1.14 * sign, y + 1.13 * sign
-            if name == "dummy":
-                vwire(1, x - 0.8, base_y, collector_y, 0.3)
-                hwire(1, y, x - 0.8, x - 0.3, 0.3)
-                stack(x + 0.3, y, 2, 4)
-                continue
-            network, position = name[0], int(name[1])
-            base = bases[network][position - 1]
-            collector = network.upper() + ("CA" if position % 2 else "CB")
-            emitter = network + "e"
-            if row == "upper":
-                vwire(1, x - 0.6, base_y, middle_tracks.at(base, x - 0.6), 0.3)
-                via(1, x - 0.6, middle_tracks.y[base])
-                vwire(1, x - 0.6, collector_y, upper_tracks.at(collector, x - 0.6), 0.3)
-                via(1, x - 0.6, upper_tracks.y[collector])
-                jog(x + 0.45, y, lower_tracks.at(emitter, x + 0.45), low=2)
-                risers[base] = x
-            else:
-                vwire(1, x + 0.6, base_y, middle_tracks.at(base, x + 0.6), 0.3)
-                via(1, x + 0.6, middle_tracks.y[base])
-                vwire(1, x - 0.6, collector_y, lower_tracks.at(collector, x - 0.6), 0.3)
-                via(1, x - 0.6, lower_tracks.y[collector])
-                jog(x - 0.45, y, lower_tracks.at(emitter, x - 0.45), low=2)
-        hwire(4, y, 0.5, x + 1.0, 0.6)
+    bands = []
+    y_lower_channel = 31.0
+    for _ in range(NPN_UNITS // 2):
+        lower_tracks = Tracks(y_lower_channel, ["xe", "ye", "XCA", "XCB", "YCA", "YCB"])
+        y_low_row = y_lower_channel + 5 + 0.5 + 3.78
+        middle_tracks = Tracks(snap(y_low_row + 3.33 + 0.7), bases["x"] + bases["y"])
+        y_up_row = snap(middle_tracks.y["YR"] + 0.7 + 3.33)
+        upper_tracks = Tracks(snap(y_up_row + 3.78 + 0.8), ["XCA", "XCB", "YCA", "YCB"])
+        for row, names, y, flip in (("upper", upper, y_up_row, False), ("lower", lower, y_low_row, True)):
+            sign = -1 if flip else 1
+            for n, name in enumerate(["dummy"] + names + ["dummy"]):
+                x = x_npn + n * NPN_PITCH
+                top.add(gdstk.Reference(npn, (x, y), x_reflection=flip))
+                base_y, collector_y = y - 1.14 * sign, y + 1.13 * sign
+                if name == "dummy":
+                    vwire(1, x - 0.8, base_y, collector_y, 0.3)
+                    hwire(1, y, x - 0.8, x - 0.3, 0.3)
+                    stack(x + 0.3, y, 2, 4)
+                    continue
+                network, position = name[0], int(name[1])
+                base = bases[network][position - 1]
+                collector = network.upper() + ("CA" if position % 2 else "CB")
+                emitter = network + "e"
+                if row == "upper":
+                    vwire(1, x - 0.6, base_y, middle_tracks.at(base, x - 0.6), 0.3)
+                    via(1, x - 0.6, middle_tracks.y[base])
+                    vwire(1, x - 0.6, collector_y, upper_tracks.at(collector, x - 0.6), 0.3)
+                    via(1, x - 0.6, upper_tracks.y[collector])
+                    jog(x + 0.45, y, lower_tracks.at(emitter, x + 0.45), low=2)
+                    risers[base] = x
+                else:
+                    vwire(1, x + 0.6, base_y, middle_tracks.at(base, x + 0.6), 0.3)
+                    via(1, x + 0.6, middle_tracks.y[base])
+                    vwire(1, x - 0.6, collector_y, lower_tracks.at(collector, x - 0.6), 0.3)
+                    via(1, x - 0.6, lower_tracks.y[collector])
+                    jog(x - 0.45, y, lower_tracks.at(emitter, x - 0.45), low=2)
+            hwire(4, y, 0.5, x + 1.0, 0.6)
+        bands.append((lower_tracks, middle_tracks, upper_tracks))
+        y_lower_channel = snap(upper_tracks.y["YCB"] + 1.8)
 
-    # Join the collectors of the two rows at the left
+    # Join the collectors of every row at the left
     for n, net in enumerate(["XCA", "XCB", "YCA", "YCB"]):
         x = 4.6 + n
-        vwire(3, x, lower_tracks.at(net, x), upper_tracks.at(net, x))
-        via(2, x, lower_tracks.y[net])
-        via(2, x, upper_tracks.y[net])
+        vwire(3, x, bands[0][0].at(net, x), bands[-1][2].at(net, x))
+        for lower_tracks, _, upper_tracks in bands:
+            for tracks in (lower_tracks, upper_tracks):
+                tracks.at(net, x)
+                via(2, x, tracks.y[net])
 
     # Take the emitters down to the tails
     for n, net in enumerate(["xe", "ye"]):
         x = 9.6 + n
-        vwire(3, x, tail_tracks.at(net, x), lower_tracks.at(net, x))
+        vwire(3, x, tail_tracks.at(net, x), bands[-1][0].at(net, x))
         via(2, x, tail_tracks.y[net])
-        via(2, x, lower_tracks.y[net])
+        for lower_tracks, _, _ in bands:
+            lower_tracks.at(net, x)
+            via(2, x, lower_tracks.y[net])
 
     # Take the Y string ends up from the sinks
     for n, net in enumerate(["YL", "YR"]):
         x = x_npn + 13 * NPN_PITCH + 3.4 + n
-        vwire(3, x, sink_tracks.at(net, x), middle_tracks.at(net, x))
+        vwire(3, x, sink_tracks.at(net, x), bands[0][1].at(net, x))
         via(2, x, sink_tracks.y[net])
-        via(2, x, middle_tracks.y[net])
+        via(2, x, bands[0][1].y[net])
 
     # Place the string sources and cascodes, ABBA, in one n-well
     y_pmos = 34.7
@@ -414,7 +424,7 @@ def main():
 
     # Place the string segments in ABBA columns; each string runs along its own columns in order, so it is
     # mirrored about the middle, and every unit boundary falls on a bottom join.
-    y_channel = snap(upper_tracks.y["YCB"] + 1.8)
+    y_channel = snap(bands[-1][2].y["YCB"] + 1.8)
     names = bases["x"] + bases["y"] + ["VCMB"]
     channel = Tracks(y_channel, names)
     y_rsil = channel.y["VCMB"] + 2.5
@@ -474,15 +484,18 @@ def main():
     for net, x in risers.items():
         x = next(x + dx for dx in (2.2, 2.9, -2.2, -2.9) if all(abs(x + dx - other) > 1.0 for other in taken))
         taken.append(x)
-        vwire(3, x, middle_tracks.at(net, x), channel.at(net, x))
-        via(2, x, middle_tracks.y[net])
+        vwire(3, x, bands[0][1].at(net, x), channel.at(net, x))
+        for _, middle_tracks, _ in bands:
+            middle_tracks.at(net, x)
+            via(2, x, middle_tracks.y[net])
         via(2, x, channel.y[net])
     for net, x, y in drains:
         jog(x, y, channel.at(net, x))
 
-    for tracks, labels in ((sink_tracks, ()), (source_tracks, ()), (tail_tracks, ()), (lower_tracks, ()),
-                           (middle_tracks, ()), (upper_tracks, ("XCA", "XCB", "YCA", "YCB")),
-                           (channel, ("XL", "XR", "VCMB"))):
+    band_tracks = [(tracks, ()) for band in bands[:-1] for tracks in band]
+    band_tracks += [(bands[-1][0], ()), (bands[-1][1], ()), (bands[-1][2], ("XCA", "XCB", "YCA", "YCB"))]
+    for tracks, labels in [(sink_tracks, ()), (source_tracks, ()), (tail_tracks, ())] + band_tracks + \
+            [(channel, ("XL", "XR", "VCMB"))]:
         tracks.draw(labels)
 
     # Draw the substrate ring and its Metal4 straps, both on VSS

@@ -49,7 +49,7 @@ def main():
     axes.set_title(f"tidysine core, {x1 - x0:.0f} x {y1 - y0:.0f} um")
     axes.legend(loc="upper left", bbox_to_anchor=(1.01, 1.0), fontsize=7, frameon=False)
     figure.tight_layout()
-    figure.savefig(target, dpi=110)
+    figure.savefig(target, dpi=110, bbox_inches="tight")
     print(f"plot: wrote {target} ({target.stat().st_size // 1024} kB)")
 
 
