@@ -5,23 +5,25 @@
 xmfa XL GATE_A src_a VSS sg13_hv_nmos w=40u l=0.5u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u ; 19 to 81 uA at +-180 deg
 xmfb XR GATE_B src_b VSS sg13_hv_nmos w=40u l=0.5u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u
 
-* Degeneration, R_deg = 2R + 12R/31 = 2.387 R
-* Whole string units: one in series at each end, and between them one, one, three and four units
-* in parallel. The 2.4 R that a unity scale asks for on paper leaves the fitted scale 0.5 % low on
-* average over the corners, mostly from the driver's 1 kOhm against the attenuator; 0.54 % less
-* R_deg centres it. Twelve series segments of R/5 would carry 24 end resistances against the 4.8
-* of whole units, 1.2 % of ratio error that does not follow the sheet-resistance corner.
+* Degeneration, R_deg = 2R + 15R/38 = 2.395 R
+* Whole string units: one in series at each end, and between them one, one, three and five units
+* in parallel. The 2.4 R that a unity scale asks for on paper leaves the fitted scale low on
+* average over the corners, mostly from the driver's 1 kOhm against the attenuator; 0.22 % less
+* R_deg centres the fitted scale between slow_cold and fast_hot with four npn units a position.
+* Twelve series segments of R/5 would carry 24 end resistances against the 4.8 of whole units,
+* 1.2 % of ratio error that does not follow the sheet-resistance corner.
 xrdeg1 src_a deg_1 VSS rsil w=1u l=436u
 xrdeg2 deg_1 deg_2 VSS rsil w=1u l=436u
 xrdeg3 deg_1 deg_2 VSS rsil w=1u l=436u
 xrdeg4 deg_1 deg_3a VSS rsil w=1u l=436u
 xrdeg5 deg_3a deg_3b VSS rsil w=1u l=436u
 xrdeg6 deg_3b deg_2 VSS rsil w=1u l=436u
-xrdeg7 deg_1 deg_4a VSS rsil w=1u l=436u
-xrdeg8 deg_4a deg_4b VSS rsil w=1u l=436u
-xrdeg9 deg_4b deg_4c VSS rsil w=1u l=436u
-xrdeg10 deg_4c deg_2 VSS rsil w=1u l=436u
-xrdeg11 deg_2 src_b VSS rsil w=1u l=436u
+xrdeg7 deg_1 deg_5a VSS rsil w=1u l=436u
+xrdeg8 deg_5a deg_5b VSS rsil w=1u l=436u
+xrdeg9 deg_5b deg_5c VSS rsil w=1u l=436u
+xrdeg10 deg_5c deg_5d VSS rsil w=1u l=436u
+xrdeg11 deg_5d deg_2 VSS rsil w=1u l=436u
+xrdeg12 deg_2 src_b VSS rsil w=1u l=436u
 
 * Sinks, 2I each so both add to the X string's 4I
 xmta src_a VBN VSS VSS sg13_hv_nmos w=4u l=4u ng=1 m=16 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 16 units of I/8
