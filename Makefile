@@ -40,9 +40,15 @@ test: rtl gds pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# Run the drawn core's sign-off beside the IP's, since CPU time sets CI's length; its log is printed
+# once it ends, and either verdict's exit status fails the target
 signoff: rtl gds
-	$(SIGNOFF) run $(CONFIG)
-	$(SIGNOFF) run $(CORE_CONFIG)
+	@echo "signoff: signoff/core.toml runs beside signoff/tidysine.toml, its log in $(BUILD)/signoff-core.log"
+	@$(SIGNOFF) run $(CORE_CONFIG) > $(BUILD)/signoff-core.log 2>&1 & core=$$!; \
+	$(SIGNOFF) run $(CONFIG); ip=$$?; \
+	wait $$core; core_status=$$?; \
+	echo "signoff run $(CORE_CONFIG)"; cat $(BUILD)/signoff-core.log; \
+	test $$ip -eq 0 && test $$core_status -eq 0
 
 # Run each block's shortest bench at the crossings, outside CI
 # Each run has its own folder, so the runs go in parallel, the longest benches first. A failed run
