@@ -96,20 +96,22 @@ cmn busn 0 10p
 set noaskquit
 echo "running the operating point and the loop gains"
 
-* Find the operating point by a transient with the supplies ramped in 2 us, as the other DC benches
-* do: at slow_cold gmin stepping ended in a state where no loop crossed unity gain
-optran 1 0 0 2n 10u 2u
-op
-let i_ru_ua = 1e6*(v(rut_n) - v(rub_n))/3000
-let vcmi_v = v(vcmi_n)
-let vcmb_v = v(vcmb_n)
-print i_ru_ua vcmi_v vcmb_v
+* Find every operating point by a transient with the supplies ramped in 2 us
+* Newton iteration from zero does not converge here, and at slow_cold gmin stepping ends in a dead
+* bias. A 10 ns step gives the bias of a 2 ns step to within 0.1 mV at a sixth of the cost.
+optran 1 0 0 10n 5u 2u
+
+* Keep each AC run's operating point, so the bias is read without a run of its own
+option keepopinfo
 set worst = 999
 set missed = 0
+set runs = 0
 foreach loop i_n p_n i_t p_t
   echo "breaking loop $loop"
   alter vinj_$loop acmag = 1
   ac dec 20 1k 1g
+  let count = $runs + 1
+  set runs = "$&count"
   let loopgain = -v(g$loop)/v(f$loop)
   let magdb = db(loopgain)
   let phase = 180/pi*cph(loopgain)
@@ -133,6 +135,24 @@ foreach loop i_n p_n i_t p_t
     set worst = "$&pm"
   end
   alter vinj_$loop acmag = 0
+
+  * Check both copies' bias at this run's operating point
+  setplot op$runs
+  let i_ru_ua = 1e6*(v(rut_n) - v(rub_n))/3000
+  let i_ru_test_ua = 1e6*(v(rut_t) - v(rub_t))/3000
+  let vcmi_v = v(vcmi_n)
+  let vcmb_v = v(vcmb_n)
+  let vcmi_test_v = v(vcmi_t)
+  let vcmb_test_v = v(vcmb_t)
+  echo "i_ru_ua_$loop = $&i_ru_ua"
+  echo "i_ru_test_ua_$loop = $&i_ru_test_ua"
+  if $runs = 1
+    print i_ru_ua vcmi_v vcmb_v
+  end
+  if i_ru_ua < 12.5 | vcmi_v < 0.3 | vcmb_v < 0.7 | i_ru_test_ua < 12.5 | vcmi_test_v < 0.3 | vcmb_test_v < 0.7
+    echo "no live bias in this run"
+    set missed = 1
+  end
 end
 
 * Break each buffer at input common modes of 1.0 and 2.0 V
@@ -142,6 +162,8 @@ foreach cm 1 2
     echo "breaking the $buffer buffer, common mode $cm V"
     alter vprobe_{$buffer}_n acmag = 1
     ac dec 20 1k 1g
+    let count = $runs + 1
+    set runs = "$&count"
     let loopgain = -v(v{$buffer}_n)/v({$buffer}_in_n)
     let magdb = db(loopgain)
     let phase = 180/pi*cph(loopgain)
@@ -165,6 +187,19 @@ foreach cm 1 2
       set worst = "$&pm"
     end
     alter vprobe_{$buffer}_n acmag = 0
+
+    * Check the bias at this run's operating point
+    setplot op$runs
+    let i_ru_ua = 1e6*(v(rut_n) - v(rub_n))/3000
+    let vcmi_v = v(vcmi_n)
+    let vcmb_v = v(vcmb_n)
+    echo "i_ru_ua_{$buffer}_cm{$cm} = $&i_ru_ua"
+    echo "vcmi_v_{$buffer}_cm{$cm} = $&vcmi_v"
+    echo "vcmb_v_{$buffer}_cm{$cm} = $&vcmb_v"
+    if i_ru_ua < 12.5 | vcmi_v < 0.3 | vcmb_v < 0.7
+      echo "no live bias in this run"
+      set missed = 1
+    end
   end
 end
 
@@ -172,7 +207,7 @@ end
 if $missed = 0
   echo "phase_margin_deg = $worst"
 else
-  echo "a loop gave no unity-gain crossing, so no phase margin is reported"
+  echo "a loop gave no unity-gain crossing or had no live bias, so no phase margin is reported"
 end
 .endc
 .end
