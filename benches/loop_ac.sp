@@ -47,10 +47,38 @@ vprobe_ti tail_ti amp_ti dc 0 ac 0
 iprobe_ti 0 tail_ti dc 0 ac 1
 
 .control
-* Find the operating point by a transient with the supplies ramped in 2 us: at slow_cold plain
-* Newton iteration, gmin stepping and source stepping all end in NaN
-optran 1 0 0 2n 10u 2u
+* Find the operating point by a transient with the supplies ramped in 2 us
+* Newton iteration from zero fails on NaN from the npn13G2 self-heating model. It must still run
+* first: with it skipped (optran 0 ...) the transient itself starts from that NaN and stops.
+* Keep the 2 ns step: with 10 ns the crossovers moved by 13 % and the normal-mode margin by 0.24 deg
+* at tt. A 5 us run gives the margins of a 10 us run to 0.002 deg.
+optran 1 0 0 2n 5u 2u
+
+* Keep the AC run's operating point, so the bias is read without a run of its own
+option keepopinfo
 ac dec 40 100 1g
+
+* Check the bias of each copy at the operating point of the AC run
+set live = 1
+setplot op1
+foreach copy normv normi testv testi
+  let i_ru_ua = 1e6*(v(x{$copy}.xdut.rut) - v(x{$copy}.xdut.rub))/3000
+  let vcmi_v = v(x{$copy}.xdut.vcmi)
+  let vcmb_v = v(x{$copy}.xdut.vcmb)
+  let vsum_v = v(x{$copy}.xdut.vsum)
+  echo "i_ru_{$copy}_ua = $&i_ru_ua"
+  echo "vcmi_{$copy}_v = $&vcmi_v"
+  echo "vcmb_{$copy}_v = $&vcmb_v"
+  echo "vsum_{$copy}_v = $&vsum_v"
+  if i_ru_ua < 12.5 | vcmb_v < 0.7 | abs(vsum_v - 1.2) > 0.1
+    echo "copy $copy has no live bias"
+    set live = 0
+  end
+end
+let vctl_normal_v = v(amp_nv)
+let vctl_test_v = v(amp_tv)
+print vctl_normal_v vctl_test_v
+setplot ac1
 
 * Combine the two injections of each mode
 let tv_normal = -v(amp_nv)/v(tail_nv)
@@ -76,6 +104,11 @@ let phase_margin_deg = phase_margin_test_deg
 if phase_margin_normal_deg < phase_margin_test_deg
 let phase_margin_deg = phase_margin_normal_deg
 end
-print phase_margin_normal_deg phase_margin_test_deg loop_gain_db phase_margin_deg
+print phase_margin_normal_deg phase_margin_test_deg loop_gain_db
+if $live = 1
+  print phase_margin_deg
+else
+  echo "a copy has no live bias, so no phase margin is reported"
+end
 .endc
 .end
