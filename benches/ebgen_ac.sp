@@ -146,6 +146,7 @@ foreach loop i_n p_n i_t p_t
   let vcmb_test_v = v(vcmb_t)
   echo "i_ru_ua_$loop = $&i_ru_ua"
   echo "i_ru_test_ua_$loop = $&i_ru_test_ua"
+  * Report the bias at 1.0 V under its former names
   if $runs = 1
     print i_ru_ua vcmi_v vcmb_v
   end
