@@ -44,7 +44,7 @@ cload OUTP OUTN 5p
 * Newton iteration from zero fails on NaN from the npn13G2 self-heating model. It must still run
 * first: with it skipped (optran 0 ...) the transient itself starts from that NaN and stops.
 * A 5 ns step gives the bias of a 2 ns step to within 0.1 mV at less than half the cost. The AC
-* result follows the start's last time step: 10 ns moved one margin at fast_hot by 0.24 deg.
+* result follows the start's last time step: at fast_hot one servo's margin moves by 0.22 deg.
 optran 1 0 0 5n 5u 2u
 
 * Keep each AC run's operating point, so the bias is read without a run of its own
