@@ -1,5 +1,5 @@
 * tidysine analog top at its operating point, shared by the conformance and test-bus benches
-* The deck drives node angle (10 mV/deg) and defines the source vte0src (node te0src).
+* The deck defines the sources vangle (node angle, 10 mV/deg) and vte0src (node te0src).
 .include ../cells/tidysine_analog.spice
 .param vcm_in=1.5
 .options method=gear reltol=1e-4

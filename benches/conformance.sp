@@ -1,11 +1,8 @@
-tidysine conformance: DC sweep of the analog top's transfer from -100 to +100 deg and back
+tidysine conformance: transfer of the analog top over -100 to +100 deg, swept up and down at 2 deg/us
 .include analog_top.inc
 
-* Drive the angle from the sweep source, up from -100 to +100 deg over 0 to 2 V and back over 2 to 4 V
-* One dc analysis carries both directions, so each point starts from the one before and a bistable
-* network shows as a difference between them. A second dc command would start from a fresh operating point.
-vsweep sweep 0 0
-eangle angle 0 vol='1 - abs(v(sweep) - 2)'
+* Hold -100 deg for 10 us, then sweep to +100 deg and back at 2 deg/us
+vangle angle 0 pwl(0 -1.0 10u -1.0 110u 1.0 210u -1.0)
 vte0src te0src 0 0
 
 .control
@@ -13,21 +10,14 @@ vte0src te0src 0 0
 * iteration, gmin stepping and source stepping end in NaN at some corners and mismatch samples
 optran 1 0 0 2n 10u 2u
 set wr_singlescale
-
-* Sweep in 0.5 deg steps
-* Each point settles about a quarter of a step short of its solution, on the side of the point before,
-* so the two directions differ by 0.44 % of amplitude at tt and their average cancels it.
-dc vsweep 0 4 0.005
-
-* Take the bias at -100 deg
+tran 20n 210u 0 100n
 let i_ru_ua = 1e6*(v(xdut.xblocks.rut)-v(xdut.xblocks.rub))/3000
-meas dc i_ru_ua find i_ru_ua at=0
-meas dc vdd_current find i(vvdd) at=0
+meas tran i_ru_ua find i_ru_ua at=9u
+meas tran vdd_current avg i(vvdd) from=5u to=9u
 let supply_ma = -1e3*vdd_current
 print supply_ma
-meas dc vctl_v find v(xdut.vctl) at=0
-meas dc vsum_v find v(xdut.xblocks.vsum) at=0
-
+meas tran vctl_v find v(xdut.vctl) at=9u
+meas tran vsum_v find v(xdut.xblocks.vsum) at=9u
 wrdata conformance.txt v(angle) v(outp)-v(outn) v(xdut.xblocks.xca) v(xdut.xblocks.xcb) v(xdut.xblocks.yca) v(xdut.xblocks.ycb) v(xdut.xblocks.xcore.xe) v(xdut.xblocks.xcore.ye) v(xdut.xblocks.xa) v(xdut.xblocks.xb) v(xdut.xblocks.xl) v(xdut.xblocks.xr) v(xdut.xblocks.xcore.xn3) v(xdut.xblocks.xcore.xn4) v(xdut.xblocks.vsum)
 .endc
 .end

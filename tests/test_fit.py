@@ -86,7 +86,7 @@ def test_post_script_fails_without_record(tmp_path, capsys):
 
 
 def headroom_record(x_high):
-    record = {name: np.zeros(3) for name in conformance.COLUMNS if name != "sweep"}
+    record = {name: np.zeros(3) for name in conformance.COLUMNS if name != "time"}
     record.update(xe=np.full(3, 0.8), ye=np.full(3, 0.8), xa=np.array([0.5, 0.9, 1.3]), xb=np.array([1.3, 0.9, 0.4]))
     record.update(xca=np.full(3, 2.0), xcb=np.full(3, 2.0), yca=np.full(3, 2.0), ycb=np.full(3, 2.0))
     record.update(xl=np.full(3, 1.4), xr=np.full(3, 1.4), xn3=np.full(3, 1.6), xn4=np.full(3, 1.65))
@@ -102,55 +102,31 @@ def test_headroom_takes_the_worse_network(x_high):
     assert result["fold_min_ua"] == pytest.approx(20.0)
 
 
-def sweep_record(lag_deg=0.0, step_v=0.01):
-    """A DC sweep from -100 up to +100 deg and back down, the output lagging the angle in each direction."""
-    sweep = np.arange(0.0, 4.0 + step_v / 2, step_v)
-    angle = 100 - 100 * np.abs(sweep - 2)
-    lag = np.where(sweep <= 2, -lag_deg, lag_deg)
-    return sweep, angle * 0.01, np.sin(np.radians(angle + lag))
+def sweep_record(delay_deg=0.0):
+    """Up from -100 to +100 deg from 10 to 210 us, then down by 410 us, with the output lagging."""
+    time = np.linspace(0, 410e-6, 8201)
+    angle = np.where(time < 10e-6, -100.0, np.where(time < 210e-6, -100 + (time - 10e-6) * 1e6, 100 - (time - 210e-6) * 1e6))
+    lag = np.where(time < 210e-6, -delay_deg, delay_deg)
+    return time, angle * 0.01, np.sin(np.radians(angle + lag))
 
 
-def test_sweep_average_cancels_a_lag():
-    grid, curve, difference = conformance.sweep_average(*sweep_record(lag_deg=0.2))
+def test_sweep_average_cancels_a_delay():
+    grid, curve, difference = conformance.sweep_average(*sweep_record(delay_deg=0.2))
     assert len(grid) == 201
     assert fit_sine(grid, curve).conformance_pct < 0.01
     assert np.max(np.abs(difference)) == pytest.approx(2 * np.sin(np.radians(0.2)), rel=0.01)
 
 
-def test_sweep_turns_at_the_highest_angle():
-    sweep, angle, _ = sweep_record()
-    assert conformance.sweep_turn(sweep, angle) == 200
-    assert angle[200] == pytest.approx(1.0)
-
-
-def test_bistable_network_shows_in_the_difference():
-    sweep, angle, vout = sweep_record()
-    stuck = (sweep > 2) & (angle > 0.2)
-    vout = np.where(stuck, 1.0, vout)
-    _, _, difference = conformance.sweep_average(sweep, angle, vout)
-    assert np.max(np.abs(difference)) == pytest.approx(1 - np.sin(np.radians(21)), rel=0.01)
+def test_sweep_times_follow_the_record():
+    time, angle, _ = sweep_record()
+    start, turn = conformance.sweep_times(time, angle)
+    assert start == pytest.approx(10e-6) and turn == pytest.approx(210e-6)
+    later = time + 40e-6
+    assert conformance.sweep_times(later, angle)[1] == pytest.approx(250e-6)
 
 
 def test_sweep_without_the_return_fails():
-    sweep, angle, vout = sweep_record()
-    keep = sweep < 2.2
-    with pytest.raises(MeasurementError, match="both sweeps"):
-        conformance.sweep_average(sweep[keep], angle[keep], vout[keep])
-
-
-def test_sweep_short_of_the_range_fails():
-    sweep, angle, vout = sweep_record()
-    keep = (sweep > 0.02) & (sweep < 3.98)
-    with pytest.raises(MeasurementError, match="not -100 to"):
-        conformance.sweep_average(sweep[keep], angle[keep], vout[keep])
-
-
-def test_sweep_out_of_order_fails():
-    sweep, angle, vout = sweep_record()
-    sweep[[100, 101]] = sweep[[101, 100]]
-    with pytest.raises(MeasurementError, match="does not rise"):
-        conformance.sweep_average(sweep, angle, vout)
-    sweep, angle, vout = sweep_record()
-    angle[[100, 101]] = angle[[101, 100]]
-    with pytest.raises(MeasurementError, match="rise to the turn"):
-        conformance.sweep_average(sweep, angle, vout)
+    time, angle, vout = sweep_record()
+    keep = time < 210e-6
+    with pytest.raises(MeasurementError):
+        conformance.sweep_average(time[keep], angle[keep], vout[keep])

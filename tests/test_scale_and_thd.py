@@ -70,11 +70,11 @@ def test_thd_of_a_flat_record_fails():
 
 
 def conformance_record(path, scale):
-    """A conformance record of the DC sweep up and back down, whose output is a sine of the angle times scale."""
-    sweep = np.arange(0.0, 4.005, 0.01)
-    angle = 100 - 100 * np.abs(sweep - 2)
-    columns = {name: np.full_like(sweep, 1.0) for name in conformance.COLUMNS}
-    columns.update(sweep=sweep, angle=0.01 * angle, vout=np.sin(np.radians(scale * angle)))
+    """A conformance record whose output is a sine of the angle times scale."""
+    time = np.linspace(0, 410e-6, 8201)
+    angle = np.where(time < 10e-6, -100.0, np.where(time < 210e-6, -100 + (time - 10e-6) * 1e6, 100 - (time - 210e-6) * 1e6))
+    columns = {name: np.full_like(time, 1.0) for name in conformance.COLUMNS}
+    columns.update(time=time, angle=0.01 * angle, vout=np.sin(np.radians(scale * angle)))
     np.savetxt(path, np.column_stack([columns[name] for name in conformance.COLUMNS]))
     return path
 
@@ -88,7 +88,7 @@ def test_angle_scale_error_of_a_scaled_sine(tmp_path, scale, expected_pct):
 def test_angle_scale_of_a_garbled_record_fails(tmp_path, capsys):
     path = conformance_record(tmp_path / "conformance.txt", 1.0)
     lines = path.read_text().splitlines()
-    lines[200] = "2.0 0.5 garbled"
+    lines[4000] = "1.0e-4 0.5 garbled"
     path.write_text("\n".join(lines))
     assert conformance.main([str(path)]) == 1
     assert "not a row of numbers" in capsys.readouterr().err

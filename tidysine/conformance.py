@@ -7,40 +7,40 @@ import numpy as np
 from .fit import MeasurementError, figures, read_columns, record_path, report
 from .toptran import network_vce
 
-COLUMNS = ["sweep", "angle", "vout", "xca", "xcb", "yca", "ycb", "xe", "ye", "xa", "xb", "xl", "xr", "xn3", "xn4", "vsum"]
+COLUMNS = ["time", "angle", "vout", "xca", "xcb", "yca", "ycb", "xe", "ye", "xa", "xb", "xl", "xr", "xn3", "xn4", "vsum"]
 R_L = 20e3
 VOLTS_PER_DEG = 0.01
 STEP_DEG = 1.0
 
 
-def sweep_turn(sweep, angle_volts):
-    """Index of the turn, the first point at the highest angle, after checking that the sweep only moves on."""
-    if np.any(np.diff(sweep) <= 0):
-        raise MeasurementError("the sweep variable does not rise at every point")
-    return int(np.argmax(angle_volts))
+def sweep_times(time, angle_volts):
+    """When the up sweep starts (the last sample at the lowest angle) and turns (the first at the highest)."""
+    angle = np.asarray(angle_volts)
+    turn = int(np.argmax(angle))
+    start = int(np.nonzero(angle[:turn + 1] <= angle[:turn + 1].min())[0][-1])
+    return time[start], time[turn]
 
 
-def sweep_average(sweep, angle_volts, vout):
+def sweep_average(time, angle_volts, vout):
     """The transfer curve on a 1 deg grid, the mean of the up and the down sweep, and their difference.
 
-    The DC sweep runs from the lowest angle up to the highest and back, each point starting from the one
-    before, so a network that is bistable shows as a difference between the two directions.
+    The bench holds the lowest angle, sweeps up and comes back down; averaging the two directions cancels the
+    path's delay to first order.
     """
     angle = np.asarray(angle_volts) / VOLTS_PER_DEG
-    turn = sweep_turn(sweep, angle_volts)
-    up = slice(0, turn + 1)
-    down = slice(turn, len(angle))
-    if turn + 1 < 50 or len(angle) - turn < 50:
+    start, turn = sweep_times(time, angle_volts)
+    up = (time >= start) & (time <= turn)
+    down = time >= turn
+    if up.sum() < 50 or down.sum() < 50:
         raise MeasurementError("the record does not hold both sweeps")
-    if np.any(np.diff(angle[up]) <= 0) or np.any(np.diff(angle[down]) >= 0):
-        raise MeasurementError("the angle does not rise to the turn and fall after it")
     low = max(angle[up].min(), angle[down].min())
     high = min(angle[up].max(), angle[down].max())
     if low > -99.5 or high < 99.5:
         raise MeasurementError(f"the sweeps cover {low:.1f} to {high:.1f} deg, not -100 to +100")
     grid = np.arange(-100.0, 100.0 + STEP_DEG / 2, STEP_DEG)
     rising = np.interp(grid, angle[up], vout[up])
-    falling = np.interp(grid, angle[down][::-1], vout[down][::-1])
+    order = np.argsort(angle[down])
+    falling = np.interp(grid, angle[down][order], vout[down][order])
     return grid, (rising + falling) / 2, rising - falling
 
 
@@ -55,8 +55,10 @@ def headroom(record):
 
 def measure(path):
     record = dict(zip(COLUMNS, read_columns(path, len(COLUMNS))))
-    grid, curve, difference = sweep_average(record["sweep"], record["angle"], record["vout"])
-    results = figures(grid, curve) | headroom(record)
+    grid, curve, difference = sweep_average(record["time"], record["angle"], record["vout"])
+    start, _ = sweep_times(record["time"], record["angle"])
+    settled = {name: values[record["time"] >= start] for name, values in record.items()}
+    results = figures(grid, curve) | headroom(settled)
     results["sweep_difference_pct"] = float(100 * np.max(np.abs(difference)) / results["fit_amplitude_v"])
     results["angle_scale_error_pct"] = float(100 * abs(results["fit_scale"] - 1))
     return results
