@@ -8,7 +8,7 @@ vte0src te0src 0 0
 .control
 * Find the operating point by a transient with the supplies ramped in 2 us, since plain Newton
 * iteration, gmin stepping and source stepping end in NaN at some corners and mismatch samples
-optran 1 0 0 2n 10u 2u
+optran 1 0 0 5n 5u 2u
 set wr_singlescale
 tran 20n 210u 0 100n
 let i_ru_ua = 1e6*(v(xdut.xblocks.rut)-v(xdut.xblocks.rub))/3000

@@ -12,7 +12,7 @@ vte0src te0src 0 pwl(0 0 71.9u 0 72u {vddd})
 .control
 * Find the operating point by a transient with the supplies ramped in 2 us, since plain Newton
 * iteration, gmin stepping and source stepping end in NaN at some corners
-optran 1 0 0 2n 10u 2u
+optran 1 0 0 5n 5u 2u
 set wr_singlescale
 tran 20n 144u 0 100n
 wrdata testbus.txt v(angle) v(te0) v(vddd) v(outp)-v(outn) v(tbusp)-v(tbusn)
