@@ -49,6 +49,7 @@ xhsh VCTL hn VSS VSS sg13_hv_nmos w=2u l=2u ng=1 m=10 as=0.68p ad=0.68p ps=4.68u
 xmib okb BIAS_OK VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmip okb BIAS_OK VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmhold VCTL okb VSS VSS sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; sinks the 20 uA pull-up
+xmhcas VCASN okb VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; takes the 5 uA, so VCASN and the npn diode have a defined state
 
 * Wire loads
 xcw1 o1 VSS cparasitic c=10f
