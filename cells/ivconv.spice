@@ -1,9 +1,8 @@
 * tidysine X fold, current to voltage
-.subckt ivconv VDD VSS VBPP VBPF VCASP VCASN VCTL XCA XCB XA XB
+.subckt ivconv VDD VSS VBPP VBPF VCASP VCTL XCA XCB XA XB
 
 * Tail replica, I_E/2
-xmrep rd VCTL rs VSS sg13_hv_nmos w=40u l=4u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u ; half the network tail
-xmrc rep VCASN rd VSS sg13_hv_nmos w=40u l=1u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u ; holds the replica's drain near the network emitters, so it starves with the tail as VREF falls
+xmrep rep VCTL rs VSS sg13_hv_nmos w=40u l=4u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u ; half the network tail
 xrrep rs VSS VSS rppd w=1u l=7.65u ; one 2k unit, half the tail's degeneration
 xmrd rep rep VDD VDD sg13_hv_pmos w=40u l=1u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u ; saturated down to 0.4 V V_SD at 250 uA
 

@@ -23,12 +23,12 @@ xvtoi A B XL XR VDD VSS VBP VBN DRIVE_A GATE_A DRIVE_B GATE_B vtoi
 xcore VDD VSS VBP VBPC VBN VCMB VCTL XL XR XCA XCB YCA YCB core
 
 * Output path
-xivconv VDD VSS VBPP VBPF VCASP VCASN VCTL XCA XCB XA XB ivconv
+xivconv VDD VSS VBPP VBPF VCASP VCTL XCA XCB XA XB ivconv
 xoutbuf VDD VSS VBPP VBNP XA XB OUTP OUTN outbuf
 
 * Amplitude loop
-xampsense VDD VSS VBPP VBPF VCASP VCASN VCTL YCA YCB VSUM ampsense
-xctrlamp VDD VSS VREF VSUM VCTL_AMP BIAS_OK VBPP VBNP VCMB VCASN ctrlamp
+xampsense VDD VSS VBPP VBPF VCASP VCTL YCA YCB VSUM ampsense
+xctrlamp VDD VSS VREF VSUM VCTL_AMP BIAS_OK VBPP VBNP ctrlamp
 
 * Test bus and control
 xtestmux VDD VSS TE0_H TE1_H TE2_H TE3_H TEB0_H TEB1_H TEB2_H TEB3_H XA XB XL XR VSUM VREF RUT RUB TBUSP TBUSN testmux
