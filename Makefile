@@ -66,6 +66,7 @@ crossings: rtl gds
 	mkdir -p $(BUILD)/crossings
 	$(MAKE) -j$(CROSSING_JOBS) $(patsubst %,$(BUILD)/crossings/%.log,$(CROSSING_RUNS))
 	@echo "crossings: $$(grep -l FAILED $(BUILD)/crossings/*.log | wc -l) of $(words $(CROSSING_RUNS)) runs failed; logs in $(BUILD)/crossings"
+	$(PYTHON) crossings/table.py $(BUILD)/crossings > $(BUILD)/crossings/table.rst
 
 $(BUILD)/crossings/%.log: FORCE
 	@run="$*"; bench=$${run%%+*}; crossing=$${run#*+}; corner=$${crossing%@*}; supply=$${crossing#*@}; \
