@@ -17,7 +17,7 @@ stage whose transconductance is 1/R_deg alone, with R_deg made of the string's o
 
 ```
  INP,INN -> attenuator -> vtoi ==> X string -> X network -> ivconv -> XA,XB -> outbuf -> OUTP,OUTN
-            (1/8 to VCMI) (servo,   (5 R rsil,   (6 x 2 npn)  (fold, R_L)  |
+            (1/8 to VCMI) (servo,   (5 R rsil,   (6 x 4 npn)  (fold, R_L)  |
                           R_deg)    4 cascoded I)     ^ I_E               +--> testmux -> TBUSP,TBUSN
                                                       |
  VREF -> ebgen -> I = VREF/(16 R_u), I_P = VREF/R_P, VCMB, VCMI, VBPC, VCASP, BIAS_OK, VDDD_OK
@@ -30,68 +30,73 @@ is drawn by `layout/core.py` and simulated from its extraction in every bench.
 
 ## Results
 
-Every figure below was printed by the sign-off run `signoff run signoff/tidysine.toml` of commit
-53c2620 (run A), with the core simulated from its extracted layout and every other block from its
-transistor schematic, unless the row names another run. Run B is `signoff run signoff/core.toml`
-of commit 717fe13, which draws, checks and extracts the core and simulates its own row. Run C
-is a hand run of `signoff sim signoff/tidysine.toml ebgen_ac --corner slow_cold` of commit
-690f789, after the loop bench's operating-point search was mended (see `doc/design_notes.rst`).
-"Open" means the row is listed in `signoff/pending` with its reason.
+Every figure below was printed by the clean-clone CI run of commit ca27e70 (`.ci/run` in a fresh
+clone with an empty HOME, 23.9 minutes on 8 cores), unless the row names another run. Run A is its
+`signoff run signoff/tidysine.toml`, with the core simulated from its extracted layout and every
+other block from its transistor schematic. Run B is its `signoff run signoff/core.toml`, which
+draws, checks and extracts the core and simulates its own row. "Open" means the row is listed in
+`signoff/pending` with its reason.
 
 | Row | Limit | tt | slow_cold | fast_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| Law conformance over +-90 deg, after the four-term fit | at most 1.5 % | 0.0086 % | 0.147 % | 0.0084 % | extracted core, run A | met |
-| Law conformance at typical (stretch) | at most 0.2 % | 0.0086 % | | | extracted core, run A | met |
-| Law conformance of the core's own configuration | at most 1.5 % | 0.0086 % | 0.147 % | 0.0084 % | extracted core, run B | met (SIGNOFF PASS) |
-| Conformance under mismatch, mean + 3 sigma of 30 samples | at most 2.0 % | 2.23 % | | | extracted core, run A | open |
-| Untrimmed amplitude at +90 deg | 0.97 to 1.03 V | 1.0019 V | 1.0033 V | 1.0006 V | extracted core, run A | met |
+| Law conformance over +-90 deg, after the four-term fit | at most 1.5 % | 0.022 % | 0.228 % | 0.0053 % | extracted core, run A | met |
+| Law conformance at typical (stretch) | at most 0.2 % | 0.022 % | | | extracted core, run A | met |
+| Law conformance of the core's own configuration | at most 1.5 % | 0.022 % | 0.228 % | 0.0053 % | extracted core, run B | met (SIGNOFF PASS) |
+| Conformance under mismatch, mean + 3 sigma of 30 samples | at most 2.0 % | 0.417 % | | | extracted core, run A | met |
+| Untrimmed amplitude at +90 deg | 0.97 to 1.03 V | 1.0021 V | 1.0034 V | 1.0009 V | extracted core, run A | met |
 | Zero crossing before the fit | within +-0.5 deg | 0.000 deg | 0.000 deg | 0.000 deg | extracted core, run A | met |
 | Test-bus readout, nine angles | at most 0.5 % | 0.203 % | 0.222 % | 0.187 % | extracted core, run A | met |
-| Power at 3.3 V, 27 C | at most 11 mW | 4.69 mW | | | extracted core, run A | met |
-| Whole circuit from power-up, settled period (function_typical, function) | at most 1.5 % | 1.01 % | 0.98 % | 1.18 % | extracted core, run A | met |
-| Amplitude loop phase margin, worse of normal and test mode | at least 55 deg | 85.5 deg | 87.4 deg | 84.9 deg | extracted core, run A | met |
-| E_B generator and buffer phase margin, worst loop and mode | at least 45 deg | 69.4 deg | 69.0 deg | 69.9 deg | run A; slow_cold run C | met |
+| Power at 3.3 V, 27 C | at most 11 mW | 4.65 mW | | | extracted core, run A | met |
+| Whole circuit from power-up, settled period (function_typical, function) | at most 1.5 % | 1.01 % | 1.01 % | 1.18 % | extracted core, run A | met |
+| Amplitude loop phase margin, worse of normal and test mode | at least 55 deg | 85.5 deg | 87.2 deg | 83.1 deg | extracted core, run A | met |
+| E_B generator and buffer phase margin, worst loop and mode | at least 45 deg | 69.4 deg | 69.0 deg | 69.9 deg | extracted core, run A | met |
 | Output buffer phase margin, differential mode | at least 45 deg | 83.3 deg | 91.8 deg | 74.2 deg | schematic, run A | met |
 | E_B generator start-up to 1 % of its targets | at most 20 us | 10.2 us | 11.1 us | 10.2 us | schematic, run A | met |
-| Angle scale error (project row) | at most 1.0 % | 0.067 % | 0.818 % | 0.325 % | extracted core, run A | met |
-| Harmonic distortion of the settled output (project row) | at most -50 dB | -74.2 dB | -52.5 dB | -61.1 dB | extracted core, run A | met |
-| Peak network V_CE, whole top_tran run (project row) | at most 1.6 V | 1.42 V | 1.39 V | 2.23 V | extracted core, run A | open at fast_hot |
+| Angle scale error (project row) | at most 1.0 % | 0.239 % | 0.897 % | 0.640 % | extracted core, run A | met |
+| Harmonic distortion of the settled output (project row) | at most -50 dB | -63.7 dB | -51.2 dB | -55.3 dB | extracted core, run A | met |
+| Peak network V_CE, whole top_tran run (project row) | at most 1.6 V | 1.39 V | 1.39 V | 2.12 V | extracted core, run A | open at fast_hot |
 | Power-up: BIAS_OK and READY low without VREF (project row) | 0 | 0 | 0 | 0 | extracted core, run A | met |
 | Power-up: BIAS_OK rises once VREF is applied (project row) | 1 | 1 | 1 | 1 | extracted core, run A | met |
-| Power-up: peak network V_CE (project row) | at most 1.6 V | 1.40 V | 1.46 V | 1.35 V | extracted core, run A | met |
-| V-to-I servo phase margin, +-180 deg, input common mode 1.0 and 2.0 V (project row) | at least 45 deg | 71.1 deg | 72.6 deg | 70.7 deg | extracted core, run A | met |
+| Power-up: peak network V_CE (project row) | at most 1.6 V | 1.38 V | 1.45 V | 1.31 V | extracted core, run A | met |
+| V-to-I servo phase margin, +-180 deg, input common mode 1.0 and 2.0 V (project row) | at least 45 deg | 71.2 deg | 72.6 deg | 70.7 deg | extracted core, run A | met |
 | Model against the transistors | at most 0.3 % | | | | model | open: not built |
 | Logic bench, reset test, routing and slack | 0 failures, 0 unknowns, 0 violations, slack at least 0 ns | | | | | open: not built |
 
-The core measures 209 x 304 um, 63,776 um^2 (0.064 mm^2), with 4.35 pF of extracted wiring
-capacitance. In run B, which ended in SIGNOFF PASS, the kit's KLayout DRC deck found no error, LVS
-matched the layout to `cells/core.spice` (76 devices and 13 ports, the shorted dummies dropped),
-and the planted layout fault was caught by LVS.
+The peak V_CE at fast_hot comes from VREF falling to 0 after the fitted period: the tails lose
+their drain voltage with VCMB while the fold replicas keep their current. The three attempts to
+mend it are in `doc/design_notes.rst` (Network V_CE at fast_hot when VREF sags); the third met the
+row at the three corners but failed the crossings and was taken out.
+
+The core measures 209 x 342 um, 71,678 um^2 (0.072 mm^2), with 4.60 pF of extracted wiring
+capacitance. It holds four npn13G2 units a network position in two bands of two rows, each in
+common-centroid order. In run B, which ended in SIGNOFF PASS, the kit's KLayout DRC deck found no
+error, LVS matched the layout to `cells/core.spice` (104 devices and 13 ports, the shorted dummies
+dropped), and the planted layout fault was caught by LVS.
 
 ![Layout of the core](doc/core_layout.png)
 
-The same run A printed these operating figures (top_tran unless named):
+Run A printed these operating figures from top_tran:
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| Settled I_E | 152 uA | 92 uA | 321 uA |
-| Peak I_E from power-up | 216 uA | 256 uA | 321 uA |
-| Peak network V_CE before BIAS_OK | 1.09 V | 1.15 V | 1.11 V |
+| Settled I_E | 148 uA | 91 uA | 305 uA |
+| Peak I_E from power-up | 217 uA | 258 uA | 305 uA |
+| Peak network V_CE before BIAS_OK | 1.04 V | 1.10 V | 1.04 V |
 | READY after power-up | 92.8 us | 93.4 us | 92.6 us |
 
 Aims that are not rows of the specification:
 
 | Aim | Reached (run A unless named) |
 |---|---|
-| Angle scale error at most 0.5 % at every corner and at 3.0 and 3.6 V | 0.067 % at tt and 0.325 % at fast_hot; 0.818 % at slow_cold, missed. The rest follows the network's E_B/V_T at -40 C (design notes) |
-| Harmonic distortion at most -55 dB | -74.2 dB at tt and -61.1 dB at fast_hot; -52.5 dB at slow_cold, missed with the angle scale |
-| CI at most 25 minutes on 8 cores | missed: `.ci/run` on a clean clone of commit 5786019 took 38.9 minutes (243 CPU minutes); the three attempts are in the design notes |
-| top_tran at most 5 minutes | 19 minutes at tt and 24 minutes at slow_cold with the extracted core in the same CI run, missed |
+| Angle scale error at most 0.5 % at every corner and at 3.0 and 3.6 V | 0.239 % at tt; 0.897 % at slow_cold and 0.640 % at fast_hot, missed. The rest follows the network's E_B/V_T at the temperature extremes (design notes) |
+| Harmonic distortion at most -55 dB | -63.7 dB at tt and -55.3 dB at fast_hot; -51.2 dB at slow_cold, missed with the angle scale |
+| CI at most 25 minutes on 8 cores | met: 23.9 minutes and 152 CPU minutes for the clean-clone run of commit ca27e70 |
+| top_tran at most 5 minutes | 12 minutes at tt and 15 minutes at slow_cold in the same run, missed |
 
 The crossings of the specification's ranges (slow_cold at 3.6 V, fast_hot at 3.0 V, MOS against
-passives at both ends of the temperature range, input common modes of 1.0 and 2.0 V) were run
-outside CI by `make crossings`, 56 runs in all, and every row held; `doc/crossings.rst` lists
-each run with its figures.
+passives at both ends of the temperature range, input common modes of 1.0 and 2.0 V) are run
+outside CI by `make crossings`, 56 runs in all; `doc/crossings.rst` lists each run with its
+figures.
 
 ## Use
 
@@ -129,25 +134,23 @@ decks in `benches/` and can be run one at a time with
 | `tidysine/` | the four-term fit and the benches' post-processors |
 | `tests/` | tests of the measurement code, and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations, the locked limits and the open items |
-| `crossings/` | the corners of the crossing runs, outside CI |
+| `crossings/` | the corners of the crossing runs, outside CI, and the script that tables their logs |
 | `doc/` | the design review, the design notes, the crossing runs and the layout picture |
 
 ## Bench run times
 
-Wall-clock time of each bench at tt in `.ci/run` on a clean clone of commit 5786019 (38.9 minutes
-in all, 243 CPU minutes on 8 cores), with up to eight ngspice runs sharing the cores. Both
-sign-off configurations ended as the tables above say: `signoff/tidysine.toml` in SIGNOFF OPEN with
-every failure listed in `signoff/pending`, and `signoff/core.toml` in SIGNOFF PASS.
+Wall-clock time of each bench in run A, with up to eight ngspice runs and the core's sign-off
+sharing the 8 cores. Both sign-off configurations ended as the tables above say:
+`signoff/tidysine.toml` in SIGNOFF OPEN with every failure listed in `signoff/pending`, and
+`signoff/core.toml` in SIGNOFF PASS.
 
-| Bench | Time at tt |
-|---|---|
-| top_tran (1424 s at slow_cold, the longest run) | 1155 s |
-| loop_ac | 528 s |
-| vtoi_ac | 445 s |
-| ebgen_ac | 444 s |
-| powerup | 233 s |
-| conformance (one run; 30 mismatch samples run beside it) | 182 s |
-| testbus | 136 s |
-| ebgen_start | 83 s |
-| outbuf_ac | 1 s |
-| the core's configuration: DRC, LVS, extraction, core_conformance at three corners, its fault | about 3 minutes |
+| Bench | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| top_tran | 722 s | 911 s | 727 s |
+| loop_ac | 360 s | 404 s | 351 s |
+| powerup | 261 s | 263 s | 333 s |
+| vtoi_ac | 163 s | 171 s | 119 s |
+| conformance (its 30 mismatch samples at tt took 84 to 144 s each) | 132 s | 129 s | 137 s |
+| ebgen_ac | 96 s | 112 s | 96 s |
+| ebgen_start | 83 s | 63 s | 76 s |
+| testbus | 81 s | 84 s | 71 s |
