@@ -39,149 +39,146 @@ sense in conformance, and the V-to-I servos in vtoi_ac (which sets its own input
 generator in ebgen_start and ebgen_ac; the output buffers in outbuf_ac; the level shifters and the
 power-up states in powerup. The input common mode crossings were run on conformance and testbus.
 
-The table below lists every run of ``make crossings`` at commit 690f789, with the core simulated
-from its extracted layout, and the rows that each run holds. A row's figure is printed as the
-sign-off prints it.
-The eight runs at input common modes of 1.0 and 2.0 V were repeated at commit 2b81b33, after the
-benches' driver was mended to keep 10 mV/deg at every common mode (see the design notes); the
-circuit is the same at both commits. The stretch row law_conformance_typical, stated at tt alone,
-is left out.
+The table below lists every run of ``make crossings`` at commit 48bfd41, whose circuit and benches
+are those of commit ca27e70 (the clean-clone CI run of the README), with the core simulated from
+its extracted layout, and the rows that each run holds. ``crossings/table.py`` generated the table
+from the runs' logs, and a row's figure is printed as the sign-off prints it. The stretch row
+law_conformance_typical, stated at tt alone, is left out.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 20 50 16
 
    * - Bench
      - Crossing
      - Figures
-     - Result
+     - Rows
    * - conformance
      - slow_cold at 3.6 V
-     - law_conformance 0.147898 %; amplitude_90 1.00271 V; zero_crossing 2.21786e-07 deg; angle_scale 0.77104 %
+     - law_conformance 0.22784 %; amplitude_90 1.0028 V; zero_crossing 4.72826e-07 deg; angle_scale 0.849143 %
      - met
    * - conformance
      - fast_hot at 3.0 V
-     - law_conformance 0.00295541 %; amplitude_90 1.00181 V; zero_crossing 4.66912e-06 deg; angle_scale 0.175776 %
+     - law_conformance 0.00140865 %; amplitude_90 1.00211 V; zero_crossing 4.6132e-06 deg; angle_scale 0.495816 %
      - met
    * - conformance
      - mos_ss_res_bcs_cold
-     - law_conformance 0.214335 %; amplitude_90 1.00303 V; zero_crossing 1.39128e-07 deg; angle_scale 0.884433 %
+     - law_conformance 0.26732 %; amplitude_90 1.00313 V; zero_crossing 2.93002e-07 deg; angle_scale 0.836684 %
      - met
    * - conformance
      - mos_ss_res_bcs_hot
-     - law_conformance 0.00277348 %; amplitude_90 1.00115 V; zero_crossing 4.66608e-07 deg; angle_scale 0.176531 %
+     - law_conformance 0.00128036 %; amplitude_90 1.00144 V; zero_crossing 7.70287e-07 deg; angle_scale 0.495681 %
      - met
    * - conformance
      - mos_ff_res_wcs_cold
-     - law_conformance 0.148059 %; amplitude_90 1.00418 V; zero_crossing 2.03243e-07 deg; angle_scale 0.754391 %
+     - law_conformance 0.228211 %; amplitude_90 1.00425 V; zero_crossing 4.34078e-07 deg; angle_scale 0.833947 %
      - met
    * - conformance
      - mos_ff_res_wcs_hot
-     - law_conformance 0.0130271 %; amplitude_90 1.0015 V; zero_crossing 6.53689e-06 deg; angle_scale 0.0168509 %
+     - law_conformance 0.0123429 %; amplitude_90 1.00164 V; zero_crossing 6.99286e-06 deg; angle_scale 0.319696 %
      - met
    * - conformance
      - slow_cold_cm_1v0
-     - law_conformance 0.147034 %; amplitude_90 1.00331 V; zero_crossing 2.11228e-07 deg; angle_scale 0.870115 %
+     - law_conformance 0.227708 %; amplitude_90 1.00342 V; zero_crossing 4.51215e-07 deg; angle_scale 0.949554 %
      - met
    * - conformance
      - slow_cold_cm_2v0
-     - law_conformance 0.147022 %; amplitude_90 1.00329 V; zero_crossing 2.10746e-07 deg; angle_scale 0.775228 %
+     - law_conformance 0.227358 %; amplitude_90 1.00335 V; zero_crossing 4.49233e-07 deg; angle_scale 0.854887 %
      - met
    * - conformance
      - fast_hot_cm_1v0
-     - law_conformance 0.00290329 %; amplitude_90 1.00178 V; zero_crossing 4.67318e-06 deg; angle_scale 0.125456 %
+     - law_conformance 0.00136918 %; amplitude_90 1.00212 V; zero_crossing 4.61768e-06 deg; angle_scale 0.445943 %
      - met
    * - conformance
      - fast_hot_cm_2v0
-     - law_conformance 0.00302681 %; amplitude_90 1.00184 V; zero_crossing 4.66452e-06 deg; angle_scale 0.214606 %
+     - law_conformance 0.00146798 %; amplitude_90 1.0021 V; zero_crossing 4.60795e-06 deg; angle_scale 0.534245 %
      - met
    * - testbus
      - slow_cold at 3.6 V
-     - testbus_readout 0.219722 %
+     - testbus_readout 0.219723 %
      - met
    * - testbus
      - fast_hot at 3.0 V
-     - testbus_readout 0.188349 %
+     - testbus_readout 0.188428 %
      - met
    * - testbus
      - mos_ss_res_bcs_cold
-     - testbus_readout 0.18336 %
+     - testbus_readout 0.183361 %
      - met
    * - testbus
      - mos_ss_res_bcs_hot
-     - testbus_readout 0.190099 %
+     - testbus_readout 0.190219 %
      - met
    * - testbus
      - mos_ff_res_wcs_cold
-     - testbus_readout 0.219171 %
+     - testbus_readout 0.219173 %
      - met
    * - testbus
      - mos_ff_res_wcs_hot
-     - testbus_readout 0.226782 %
+     - testbus_readout 0.226906 %
      - met
    * - testbus
      - slow_cold_cm_1v0
-     - testbus_readout 0.222183 %
+     - testbus_readout 0.222182 %
      - met
    * - testbus
      - slow_cold_cm_2v0
-     - testbus_readout 0.222183 %
+     - testbus_readout 0.222182 %
      - met
    * - testbus
      - fast_hot_cm_1v0
-     - testbus_readout 0.18835 %
+     - testbus_readout 0.188428 %
      - met
    * - testbus
      - fast_hot_cm_2v0
-     - testbus_readout 0.188347 %
+     - testbus_readout 0.188427 %
      - met
    * - vtoi_ac
      - slow_cold at 3.6 V
-     - vtoi_stability 71.4278 deg
+     - vtoi_stability 71.4212 deg
      - met
    * - vtoi_ac
      - fast_hot at 3.0 V
-     - vtoi_stability 71.0276 deg
+     - vtoi_stability 70.7887 deg
      - met
    * - vtoi_ac
      - mos_ss_res_bcs_cold
-     - vtoi_stability 71.7411 deg
+     - vtoi_stability 71.735 deg
      - met
    * - vtoi_ac
      - mos_ss_res_bcs_hot
-     - vtoi_stability 71.3306 deg
+     - vtoi_stability 71.3467 deg
      - met
    * - vtoi_ac
      - mos_ff_res_wcs_cold
-     - vtoi_stability 69.9656 deg
+     - vtoi_stability 69.9309 deg
      - met
    * - vtoi_ac
      - mos_ff_res_wcs_hot
-     - vtoi_stability 71.2631 deg
+     - vtoi_stability 71.3182 deg
      - met
    * - loop_ac
      - slow_cold at 3.6 V
-     - loop_stability 88.98486 deg
+     - loop_stability 87.83234 deg
      - met
    * - loop_ac
      - fast_hot at 3.0 V
-     - loop_stability 82.57263 deg
+     - loop_stability 82.53825 deg
      - met
    * - loop_ac
      - mos_ss_res_bcs_cold
-     - loop_stability 84.65673 deg
+     - loop_stability 84.61723 deg
      - met
    * - loop_ac
      - mos_ss_res_bcs_hot
-     - loop_stability 83.08614 deg
+     - loop_stability 83.13923 deg
      - met
    * - loop_ac
      - mos_ff_res_wcs_cold
-     - loop_stability 89.3334 deg
+     - loop_stability 89.20851 deg
      - met
    * - loop_ac
      - mos_ff_res_wcs_hot
-     - loop_stability 83.71636 deg
+     - loop_stability 83.61174 deg
      - met
    * - ebgen_start
      - slow_cold at 3.6 V
@@ -209,7 +206,7 @@ is left out.
      - met
    * - ebgen_ac
      - slow_cold at 3.6 V
-     - ebgen_stability 69.1124 deg
+     - ebgen_stability 69.1125 deg
      - met
    * - ebgen_ac
      - fast_hot at 3.0 V
@@ -217,7 +214,7 @@ is left out.
      - met
    * - ebgen_ac
      - mos_ss_res_bcs_cold
-     - ebgen_stability 68.1707 deg
+     - ebgen_stability 68.1708 deg
      - met
    * - ebgen_ac
      - mos_ss_res_bcs_hot
@@ -257,29 +254,42 @@ is left out.
      - met
    * - powerup
      - slow_cold at 3.6 V
-     - powerup_no_reference 0; powerup_bias_ok 1; powerup_vce 1.47321 V
+     - powerup_no_reference 0; powerup_bias_ok 1; powerup_vce 1.57163 V
      - met
    * - powerup
      - fast_hot at 3.0 V
-     - powerup_no_reference 0; powerup_bias_ok 1; powerup_vce 1.34688 V
+     - powerup_no_reference 0; powerup_bias_ok 1; powerup_vce 1.29865 V
      - met
    * - powerup
      - mos_ss_res_bcs_cold
-     - powerup_no_reference 0; powerup_bias_ok 1; powerup_vce 1.47745 V
+     - powerup_no_reference 0; powerup_bias_ok 1; powerup_vce 1.46032 V
      - met
    * - powerup
      - mos_ss_res_bcs_hot
-     - powerup_no_reference 0; powerup_bias_ok 1; powerup_vce 1.37117 V
+     - powerup_no_reference 0; powerup_bias_ok 1; powerup_vce 1.31673 V
      - met
    * - powerup
      - mos_ff_res_wcs_cold
-     - powerup_no_reference 0; powerup_bias_ok 1; powerup_vce 1.46266 V
+     - powerup_no_reference 0; powerup_bias_ok 1; powerup_vce 1.45816 V
      - met
    * - powerup
      - mos_ff_res_wcs_hot
-     - powerup_no_reference 0; powerup_bias_ok 1; powerup_vce 1.37445 V
+     - powerup_no_reference 0; powerup_bias_ok 1; powerup_vce 1.31829 V
      - met
 
-Every row held at every crossing. The closest margins are the angle scale error at MOS ss with
-fast passives at -40 C (0.88 % against the project's 1 %) and at slow_cold with an input common
-mode of 1.0 V (0.87 %), both set by the network's E_B/V_T at -40 C.
+Every row held at every crossing. The closest margins are the angle scale error at slow_cold with
+an input common mode of 1.0 V (0.95 % against the project's 1 %), set by the network's E_B/V_T at
+-40 C, and the power-up V_CE at slow_cold with 3.6 V (1.57 V against 1.6 V), reached while the
+bias was off (1.47 V with two npn units a position).
+
+Earlier runs
+------------
+
+The same 56 runs at commit 690f789, with two npn units a position, held every row (the common-mode
+runs were repeated at commit 2b81b33 after the benches' driver was mended). The runs at commit
+a58d7b6, which held cascoded fold replicas and a headroom clamp on VCTL to mend the V_CE row at
+fast_hot, missed in four runs: powerup at slow_cold with 3.6 V and at mos_ff_res_wcs_cold
+(peak V_CE 1.66 and 1.69 V), testbus at mos_ff_res_wcs_cold (the run stopped with "timestep too
+small") and loop_ac at mos_ss_res_bcs_cold (its test-mode copies did not settle, so no margin was
+printed). That change was taken out; the design notes give the details (Network V_CE at fast_hot
+when VREF sags).
