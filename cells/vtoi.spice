@@ -9,7 +9,7 @@ xmfb XR GATE_B src_b VSS sg13_hv_nmos w=40u l=0.5u ng=1 as=13.6p ad=13.6p ps=80.
 * Whole string units: one in series at each end, and between them one, one, three and five units
 * in parallel. The 2.4 R that a unity scale asks for on paper leaves the fitted scale low on
 * average over the corners, mostly from the driver's 1 kOhm against the attenuator; 0.22 % less
-* R_deg centres the fitted scale between slow_cold and fast_hot with four npn units a position.
+* R_deg moves the fitted scales of slow_cold and fast_hot towards centre with four npn units a position.
 * Twelve series segments of R/5 would carry 24 end resistances against the 4.8 of whole units,
 * 1.2 % of ratio error that does not follow the sheet-resistance corner.
 xrdeg1 src_a deg_1 VSS rsil w=1u l=436u

@@ -67,7 +67,7 @@ their drain voltage with VCMB while the fold replicas keep their current. The th
 mend it are in `doc/design_notes.rst` (Network V_CE at fast_hot when VREF sags); the third met the
 row at the three corners but failed the crossings and was taken out.
 
-The core measures 209 x 342 um, 71,678 um^2 (0.072 mm^2), with 4.60 pF of extracted wiring
+In run B the core measures 209 x 342 um, 71,678 um^2 (0.072 mm^2), with 4.60 pF of extracted wiring
 capacitance. It holds four npn13G2 units a network position in two bands of two rows, each in
 common-centroid order. In run B, which ended in SIGNOFF PASS, the kit's KLayout DRC deck found no
 error, LVS matched the layout to `cells/core.spice` (104 devices and 13 ports, the shorted dummies
