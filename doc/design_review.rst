@@ -177,7 +177,8 @@ review by hand calculation (the 2.6 % of DR23 and the 0.235 V of DR24).
    * - DR25
      - Rows ordered X Y X Y are not common centroid.
      - minor
-     - ABBA order for string units, sources and tails in the core's layout script.
+     - ABBA order for string units, sources and tails in the core's layout script, and the npn13G2
+       units in mirrored X and Y rows, repeated in two bands for four units a position.
      - the placement order of each group in ``layout/core.py``, read; core_conformance on the
        extracted core
    * - DR26
