@@ -90,7 +90,7 @@ Aims that are not rows of the specification:
 |---|---|
 | Angle scale error at most 0.5 % at every corner and at 3.0 and 3.6 V | 0.239 % at tt; 0.897 % at slow_cold and 0.640 % at fast_hot, missed. The rest follows the network's E_B/V_T at the temperature extremes (design notes) |
 | Harmonic distortion at most -55 dB | -63.7 dB at tt and -55.3 dB at fast_hot; -51.2 dB at slow_cold, missed with the angle scale |
-| CI at most 25 minutes on 8 cores | met: 23.9 minutes and 152 CPU minutes for the clean-clone run of commit ca27e70 |
+| CI at most 25 minutes on 8 cores | 23.9 minutes (152 CPU minutes) for the clean-clone run of commit ca27e70 and 23.7 minutes for commit 3db6341, but 25.4 minutes (158 CPU minutes) for commit 1aa2b42 with the same figures, so the margin is too thin to call it met |
 | top_tran at most 5 minutes | 12 minutes at tt and 15 minutes at slow_cold in the same run, missed |
 
 The crossings of the specification's ranges (slow_cold at 3.6 V, fast_hot at 3.0 V, MOS against
