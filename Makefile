@@ -2,6 +2,7 @@
 
 IVERILOG ?= iverilog
 PYTHON ?= python3
+OPENVAF ?= openvaf
 SIGNOFF ?= signoff
 CORNER ?= tt
 
@@ -9,9 +10,9 @@ BUILD := build
 CONFIG := signoff/tidysine.toml
 CORE_CONFIG := signoff/core.toml
 
-.PHONY: all rtl gds layout-png top test pytest signoff crossings clean
+.PHONY: all rtl model gds layout-png top test pytest signoff crossings clean
 
-all: rtl gds
+all: rtl model gds
 
 # Compile the control logic for d_cosim
 rtl: $(BUILD)/tidysine_ctrl.vvp
@@ -21,6 +22,12 @@ $(BUILD)/tidysine_ctrl.vvp: rtl/tidysine_ctrl.sv | $(BUILD)
 
 $(BUILD):
 	mkdir -p $@
+
+# Compile the behavioural model for ngspice
+model: $(BUILD)/tidysine.osdi
+
+$(BUILD)/tidysine.osdi: model/tidysine.va | $(BUILD)
+	$(OPENVAF) $< -o $@
 
 # Draw the core's layout; KLayout's IHP PCells give the MOS and poly resistor units
 gds:
@@ -35,14 +42,14 @@ top: rtl
 	$(SIGNOFF) sim $(CONFIG) top_tran --corner $(CORNER)
 
 # Run the measurement tests, then the whole sign-off
-test: rtl gds pytest signoff
+test: rtl model gds pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Run the drawn core's sign-off beside the IP's, since CPU time sets CI's length; its log is printed
 # once it ends, and either verdict's exit status fails the target
-signoff: rtl gds
+signoff: rtl model gds
 	@echo "signoff: signoff/core.toml runs beside signoff/tidysine.toml, its log in $(BUILD)/signoff-core.log"
 	@$(SIGNOFF) run $(CORE_CONFIG) > $(BUILD)/signoff-core.log 2>&1 & core=$$!; \
 	$(SIGNOFF) run $(CONFIG); ip=$$?; \
