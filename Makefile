@@ -87,3 +87,9 @@ FORCE:
 # Keep build/signoff, which holds the sign-off runs
 clean:
 	rm -f $(BUILD)/tidysine_ctrl.vvp
+
+# Take the control logic through OpenROAD-flow-scripts on two threads and print its router
+# violations and its worst slack at the slow and fast corners
+.PHONY: flow
+flow:
+	flow/run.sh
