@@ -23,7 +23,9 @@ export FASTROUTE_TCL = $(DESIGN_DIR)/fastroute.tcl
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
-# Fill without decaps
+# Fill with plain filler cells
+# The fill is placed after detailed routing, where the router no longer checks it, so the platform's
+# decap cells are left out.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 # Report each corner after the stock final report

@@ -1,5 +1,7 @@
 # Routing tracks on the cell grid
 
+# Lay Metal1 to Metal5 on the 0.48 um site pitch and the 0.42 um pin pitch of the cells. The
+# platform's own tracks (0.48 um both ways on Metal1, 3.48 um across on Metal5) miss that grid.
 foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
   make_tracks $layer -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
 }

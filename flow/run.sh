@@ -28,8 +28,11 @@ echo "flow: finished in $(( $(date +%s) - start )) s"
 
 # Read the worst slack of a report
 worst_slack() {
-  awk '/ slack \((MET|VIOLATED)\)/ { if (!n++ || $1 < worst) worst = $1 }
-       END { if (!n) exit 1; print worst }' "$1" \
+  awk '/ slack \((MET|VIOLATED)\)/ {
+         if ($1 !~ /^-?[0-9]+\.[0-9]+$/) bad = 1
+         else if (!n++ || $1 + 0 < worst) worst = $1 + 0
+       }
+       END { if (bad || !n) exit 1; print worst }' "$1" \
     || { echo "flow: no slack in $1" >&2; return 1; }
 }
 
@@ -51,6 +54,7 @@ for corner in slow fast; do
   slack[$corner]=$(awk -v a="$setup" -v b="$hold" 'BEGIN { print (a < b ? a : b) }')
 done
 
+# Print the figures
 echo "route_violations = $route_violations"
 echo "slack_slow_ns = ${slack[slow]}"
 echo "slack_fast_ns = ${slack[fast]}"
