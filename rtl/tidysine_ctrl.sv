@@ -24,7 +24,7 @@ module tidysine_ctrl (
     logic [1:0]  tsel_sync;
     logic [1:0]  tsel_last;
     logic [1:0]  channel;
-    logic [10:0] ok_count;
+    logic [9:0]  ok_count;
     logic        count_clear_n;
 
     // Synchronise the reset release
@@ -58,16 +58,22 @@ module tidysine_ctrl (
         end
 
     // Count cycles of bias_ok
-    // Bit 10 is READY and holds the count, so READY rises after exactly 1024 clocks. A low BIAS_OK
-    // clears the count without a clock; the count is zero when it is released, so no flop moves then.
+    // The synchroniser takes the first two clocks after BIAS_OK, so the count reads 1021 at the
+    // 1024th clock, where READY is set. A low BIAS_OK clears the count and READY without a clock;
+    // both are zero when it is released, so no flop moves then.
     assign count_clear_n = core_reset_n & bias_ok;
 
     always_ff @(posedge clk or negedge count_clear_n)
-        if (!count_clear_n)                    ok_count <= '0;
-        else if (!bias_ok_sync[1] || !bias_en) ok_count <= '0;
-        else if (!ok_count[10])                ok_count <= ok_count + 11'd1;
-
-    assign ready = ok_count[10];
+        if (!count_clear_n) begin
+            ok_count <= '0;
+            ready    <= 1'b0;
+        end else if (!bias_ok_sync[1] || !bias_en) begin
+            ok_count <= '0;
+            ready    <= 1'b0;
+        end else if (!ready) begin
+            ok_count <= ok_count + 10'd1;
+            ready    <= ok_count == 10'd1021;
+        end
 
     // Enable one test channel
     // A new TSEL must be seen twice to filter skew between the two bits. Its first cycle
