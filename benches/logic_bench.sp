@@ -1,4 +1,7 @@
 tidysine logic bench: tidysine_ctrl in Icarus around the Verilog-A model of the IP
+* Run it with python3 -m tidysine.logic_bench, which puts the sign-off header after this title and
+* the project's path in place of $ROOT. The checks there hold the stimulus times and the meter's
+* 100 us time constant below, so change both together.
 .include ctrl_cosim.inc
 
 * Place the model where the transistors were

@@ -159,3 +159,13 @@ def test_short_rows_fail(tmp_path):
     path.write_text("\n".join(["1e-9 0 0"] * 2000))
     with pytest.raises(MeasurementError, match="expected"):
         bench.read_record(path)
+
+
+@pytest.mark.parametrize("line, fault", [
+    ("Instance: actrl   Message: Warning: mismatched XSPICE/co-simulator input counts: 8/0.", True),
+    ("build/tidysine_ctrl.vvp: Unable to open input file.", True),
+    ("Error: no such vector tbusp", True),
+    ("Total analysis time (seconds) = 42.1", False),
+])
+def test_simulator_faults_are_read_from_the_log(line, fault):
+    assert bool(bench.LOG_FAULTS.search(line)) == fault

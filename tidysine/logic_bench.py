@@ -26,7 +26,8 @@ LOG_FAULTS = re.compile(r"error|mismatched|unable to open|time reversal|timestep
 
 PERIOD = 50e-9
 READY_CYCLES = 1024
-RELEASE_EDGES = 3
+# Two synchroniser flops, then the output's own
+SYNC_EDGES = 3
 CLEAR_WITHIN = 50e-9
 EDGE_MARGIN = 5e-9
 OFF_SHARE = 0.1
@@ -34,10 +35,9 @@ UNKNOWN_SHARE = (0.2, 0.8)
 UNKNOWN_LONGEST = 5e-9
 VREF_DETECT = 0.6
 GROUND_V = 0.01
-METER_TAU = 10e6 * 10e-12
 BUS_RATIO_TOLERANCE = 0.01
 
-# Stimulus times of benches/logic_bench.sp
+# Stimulus times and meter of benches/logic_bench.sp
 US = 1e-6
 TEST_ON = 20.025 * US
 VREF_ON = 70.025 * US
@@ -45,6 +45,7 @@ CHANGES = [(131 * US, 1, 2, 0), (141 * US, 2, 1, 3), (151 * US, 1, 2, 3), (161 *
            (171 * US, 3, 0, 1)]
 LEVELS = [("first_ch1", 130 * US, 1), ("first_ch2", 140 * US, 2), ("second_ch1", 150 * US, 1),
           ("second_ch2", 160 * US, 2), ("ch3", 170 * US, 3), ("ch0", 180 * US, 0)]
+METER_TAU = 10e6 * 10e-12
 BUS_RELEASED = (182 * US, 189.5 * US)
 TEST_BACK = 190.025 * US
 VREF_LOST = 197 * US
@@ -68,8 +69,8 @@ class Record:
     def __init__(self, columns):
         self.data = dict(zip(COLUMNS, columns))
         self.time = self.data["time"]
-        if np.any(np.diff(self.time) <= 0):
-            raise MeasurementError("time does not increase")
+        if np.any(np.diff(self.time) < 0):
+            raise MeasurementError("time runs backwards")
         self.level = float(self.data["vddd"].max())
         if self.level < 0.5:
             raise MeasurementError(f"VDDD peaks at {self.level:.3g} V")
@@ -163,12 +164,12 @@ def away_from_edges(record, when, what):
 
 
 def release(record, after):
-    """BIAS_EN rises at the RELEASE_EDGES-th clock edge after a clear is released at `after`."""
+    """BIAS_EN rises at the SYNC_EDGES-th clock edge after a clear is released at `after`."""
     away_from_edges(record, after, "the release")
     rise = record.first("bias_en", after)
     found = record.edges(after, rise)
-    if found != RELEASE_EDGES:
-        raise Miss(f"BIAS_EN rose at clock edge {found} after the release, not {RELEASE_EDGES}")
+    if found != SYNC_EDGES:
+        raise Miss(f"BIAS_EN rose at clock edge {found} after the release, not {SYNC_EDGES}")
     return f"BIAS_EN at edge {found}, {rise / US:.4f} us"
 
 
@@ -211,7 +212,7 @@ def no_ready_without_vref(record):
     start = record.first("bias_en", 0.0)
     end = record.first("vref", start, level=VREF_DETECT) - PERIOD
     found = record.edges(start, end)
-    if found < READY_CYCLES + RELEASE_EDGES:
+    if found < READY_CYCLES + SYNC_EDGES:
         raise Miss(f"only {found} clock edges without VREF")
     all_low(record, start, end, ["bias_ok", "ready"])
     return f"BIAS_OK and READY low through {found} clock edges"
@@ -309,10 +310,11 @@ def test_low_disables_channels(record):
     was = enables_at(record, fall)
     if len(was) != 1:
         raise Miss(f"channels {was} on when TEST fell")
+    away_from_edges(record, fall, "TEST")
     off = record.first(ENABLES[was[0]], fall, rising=False)
     found = record.edges(fall, off)
-    if found > RELEASE_EDGES:
-        raise Miss(f"channel {was[0]} off at clock edge {found} after TEST, later than {RELEASE_EDGES}")
+    if found != SYNC_EDGES:
+        raise Miss(f"channel {was[0]} off at clock edge {found} after TEST, not {SYNC_EDGES}")
     all_low(record, off + 2e-9, back, ENABLES)
     return f"channel {was[0]} off at clock edge {found}"
 
@@ -338,11 +340,12 @@ def bus_released_with_test_low(record):
 
 def test_high_enables_channel(record):
     rise = record.first("test", TEST_BACK - PERIOD)
+    away_from_edges(record, rise, "TEST")
     channel = code_at(record, rise)
     enabled = record.first(ENABLES[channel], rise)
     found = record.edges(rise, enabled)
-    if found > RELEASE_EDGES + 1:
-        raise Miss(f"channel {channel} on at clock edge {found} after TEST")
+    if found != SYNC_EDGES:
+        raise Miss(f"channel {channel} on at clock edge {found} after TEST, not {SYNC_EDGES}")
     return f"channel {channel} on at clock edge {found}"
 
 
@@ -415,7 +418,7 @@ def rst_n_clears_without_clock(record):
 
 
 def no_release_without_clock(record):
-    released = record.first("rst_n", RST_STOPPED)
+    released = record.first("rst_n", RST_RELEASED - PERIOD)
     first_edge = record.clock[record.clock > released]
     if len(first_edge) == 0:
         raise Miss("the clock never restarts")
@@ -426,7 +429,7 @@ def no_release_without_clock(record):
 
 
 def release_after_rst_n(record):
-    return release(record, record.first("rst_n", RST_STOPPED))
+    return release(record, record.first("rst_n", RST_RELEASED - PERIOD))
 
 
 def rst_n_clears_with_clock(record):
