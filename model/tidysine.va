@@ -135,7 +135,8 @@ module tidysine(VDD, VSS, VDDD, VREF, INP, INN, OUTP, OUTN, TBUSP, TBUSN,
         on1 = vddd_ok * step(V(TE1, VSS) - vddd / 2, edge_width);
         on2 = vddd_ok * step(V(TE2, VSS) - vddd / 2, edge_width);
         on3 = vddd_ok * step(V(TE3, VSS) - vddd / 2, edge_width);
-        xl_xr = ready_bias * (network_size - 1) * eb * vref / vref_nominal * x / `M_PI;
+        // XL falls below XR as the angle rises, since the higher positions take the tail
+        xl_xr = -ready_bias * (network_size - 1) * eb * vref / vref_nominal * x / `M_PI;
         ru = ready_bias * eb * vref / vref_nominal;
         g = 1.0 / switch_resistance;
         I(TBUSP, VSS) <+ on0 * g * (V(TBUSP, VSS) - ready_bias * (output_cm + diff / 2))

@@ -1,0 +1,230 @@
+"""Tests of the model fit, its agreement figure and the compiled model."""
+
+import math
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+
+from tidysine import model
+from tidysine.fit import MeasurementError
+from tidysine.model import Parameters, agreement, fit_blocks, measure, network_law, string_voltage, transfer
+
+ANGLE = np.arange(-100.0, 100.25, 0.5)
+VREF = np.full_like(ANGLE, 1.1983)
+PLANTED = dict(alpha=2.55, angle_scale=1.012, angle_offset=0.4, amplitude=0.998, output_offset=-0.003)
+
+
+def fold(**changes):
+    values = PLANTED | changes
+    return transfer(ANGLE, VREF, **values)
+
+
+def string(eb=0.0751, **changes):
+    values = PLANTED | changes
+    return string_voltage(ANGLE, VREF, eb, values["angle_scale"], values["angle_offset"])
+
+
+def write_record(path, columns):
+    path.write_text("\n".join(" ".join(f"{value:.9e}" for value in row) for row in zip(*columns)) + "\n")
+
+
+def top_record(path, vout_shift=None):
+    """A record of the model bench's transistor deck, made from the law: up from -100 to +100 deg and back."""
+    angle = np.concatenate([np.arange(-1.0, 1.0, 0.005), np.arange(1.0, -1.0 - 1e-9, -0.005)])
+    sweep = np.arange(len(angle)) * 0.005
+    pins = angle * 80.0 / 81.0
+    vref = np.full_like(angle, 1.1983)
+    vout = transfer(100 * pins, vref, **PLANTED)
+    if vout_shift is not None:
+        vout = vout + vout_shift(100 * angle)
+    folded = transfer(100 * pins, vref, **PLANTED)
+    ends = string_voltage(100 * pins, vref, 0.0751, PLANTED["angle_scale"], PLANTED["angle_offset"])
+    ru = np.full_like(angle, 0.075 * 1.1983 / 1.2)
+    write_record(path, [sweep, angle, pins, vref, vout, folded, ends, ru])
+    return path
+
+
+# The law
+
+def test_law_is_odd_and_crosses_zero_at_whole_multiples():
+    x = np.radians(np.array([-150.0, -90.0, -30.0, 0.0, 30.0, 90.0, 150.0]))
+    values = network_law(x, 2.6)
+    assert values == pytest.approx(-values[::-1], abs=1e-12)
+    assert network_law(0.0, 2.6) == pytest.approx(0.0, abs=1e-12)
+    assert abs(network_law(math.pi, 2.6)) < 1e-3 * network_law(math.pi / 2, 2.6)
+
+
+def test_law_is_near_a_sine_at_its_best_alpha():
+    x = np.radians(ANGLE)
+    shape = network_law(x, 2.6) / network_law(math.pi / 2, 2.6)
+    assert np.max(np.abs(shape - np.sin(x))) < 0.01
+
+
+def test_law_survives_large_exponents():
+    assert np.all(np.isfinite(network_law(np.radians(ANGLE), 400.0)))
+
+
+# The block fit
+
+def test_block_fit_returns_the_planted_parameters():
+    parameters = fit_blocks(ANGLE, VREF, fold(), string(), 27.0)
+    assert parameters.alpha == pytest.approx(PLANTED["alpha"], rel=1e-6)
+    assert parameters.angle_scale == pytest.approx(PLANTED["angle_scale"], rel=1e-7)
+    assert parameters.angle_offset == pytest.approx(PLANTED["angle_offset"], abs=1e-6)
+    assert parameters.amplitude == pytest.approx(PLANTED["amplitude"], rel=1e-7)
+    assert parameters.output_offset == pytest.approx(PLANTED["output_offset"], abs=1e-8)
+    assert parameters.eb == pytest.approx(0.0751, rel=1e-7)
+    assert parameters.tfit == 27.0
+
+
+@pytest.mark.parametrize("alpha", [2.0, 2.9, 3.5])
+def test_block_fit_follows_alpha(alpha):
+    assert fit_blocks(ANGLE, VREF, fold(alpha=alpha), string(), -40.0).alpha == pytest.approx(alpha, rel=1e-6)
+
+
+def test_block_fit_catches_a_factor_of_two():
+    doubled = fit_blocks(ANGLE, VREF, 2 * fold(), 2 * string(), 27.0)
+    assert doubled.amplitude == pytest.approx(2 * PLANTED["amplitude"], rel=1e-7)
+    assert doubled.eb == pytest.approx(2 * 0.0751, rel=1e-7)
+    with pytest.raises(MeasurementError, match="covers"):
+        fit_blocks(ANGLE / 2, VREF, fold(), string(), 27.0)
+
+
+def test_block_fit_refuses_a_wrong_sign():
+    with pytest.raises(MeasurementError, match="does not rise"):
+        fit_blocks(ANGLE, VREF, -fold(), string(), 27.0)
+    with pytest.raises(MeasurementError, match="string ends move the wrong way"):
+        fit_blocks(ANGLE, VREF, fold(), -string(), 27.0)
+
+
+def test_block_fit_refuses_a_flat_output():
+    with pytest.raises(MeasurementError):
+        fit_blocks(ANGLE, VREF, np.full_like(ANGLE, 0.01), string(), 27.0)
+
+
+def test_block_fit_refuses_a_short_sweep():
+    inside = np.abs(ANGLE) < 60
+    with pytest.raises(MeasurementError, match="covers"):
+        fit_blocks(ANGLE[inside], VREF[inside], fold()[inside], string()[inside], 27.0)
+
+
+# The agreement figure
+
+def test_agreement_of_the_law_with_itself_is_nil():
+    result = agreement(ANGLE, fold(), fold(amplitude=1.1, output_offset=0.01))
+    assert result["agreement_pct"] < 1e-6
+
+
+def test_agreement_sees_another_alpha():
+    result = agreement(ANGLE, fold(), fold(alpha=4.0))
+    assert result["agreement_pct"] > 0.3
+
+
+def test_agreement_sees_a_planted_bump():
+    bumped = fold() + 0.005 * np.exp(-((ANGLE - 40.0) / 3.0) ** 2)
+    result = agreement(ANGLE, bumped, fold())
+    assert result["agreement_pct"] == pytest.approx(0.5, abs=0.05)
+    assert result["agreement_at_deg"] == pytest.approx(40.0, abs=1.0)
+
+
+# Records
+
+def test_measure_fits_a_record_of_the_law(tmp_path):
+    parameters, results = measure(top_record(tmp_path / "top.txt"))
+    assert parameters.alpha == pytest.approx(PLANTED["alpha"], rel=1e-5)
+    assert parameters.angle_scale == pytest.approx(PLANTED["angle_scale"], rel=1e-6)
+    assert results["block_fit_error_pct"] < 1e-4
+    assert results["eb_ru_v"] == pytest.approx(0.075, rel=1e-9)
+
+
+def test_measure_compares_with_the_model_record(tmp_path):
+    top = top_record(tmp_path / "top.txt", vout_shift=lambda angle: 0.004 * np.exp(-((angle + 50.0) / 4.0) ** 2))
+    law = tmp_path / "law.txt"
+    columns = model.read_columns(top_record(tmp_path / "plain.txt"), 5)
+    write_record(law, columns)
+    _, results = measure(top, law)
+    assert results["agreement_pct"] == pytest.approx(0.4, abs=0.05)
+
+
+def test_missing_record_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="no such record"):
+        measure(tmp_path / "absent.txt")
+
+
+def test_garbled_record_fails(tmp_path):
+    path = top_record(tmp_path / "top.txt")
+    lines = path.read_text().splitlines()
+    lines[300] = lines[300].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasurementError, match="not a row of numbers"):
+        measure(path)
+
+
+def test_truncated_record_fails(tmp_path):
+    path = top_record(tmp_path / "top.txt")
+    path.write_text("\n".join(path.read_text().splitlines()[:500]) + "\n")
+    with pytest.raises(MeasurementError, match="expected 801"):
+        measure(path)
+
+
+def test_record_with_too_few_columns_fails(tmp_path):
+    path = top_record(tmp_path / "top.txt")
+    path.write_text("\n".join(" ".join(line.split()[:5]) for line in path.read_text().splitlines()) + "\n")
+    with pytest.raises(MeasurementError, match="expected 8 finite numbers"):
+        measure(path)
+
+
+def test_bench_fails_outside_signoff(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert model.main([]) == 1
+    assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+# The compiled model
+
+def test_compiled_model_matches_the_python_law(tmp_path):
+    """Run the OSDI model at a few angles and compare its output and string readout with the law."""
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on the path"
+    assert model.OSDI.is_file(), f"{model.OSDI} is missing; run make model"
+    parameters = Parameters(alpha=2.7, eb=0.0752, angle_scale=1.01, angle_offset=0.7, amplitude=1.003,
+                            output_offset=0.002, tfit=27.0)
+    deck = tmp_path / "law.sp"
+    deck.write_text("\n".join([
+        "tidysine model check: the compiled law over +-100 deg",
+        ".temp 27",
+        parameters.model_line(),
+        "vvdd VDD 0 3.3",
+        "vvddd VDDD 0 1.2",
+        "vref VREF 0 1.2",
+        "vinp INP 0 1.5",
+        "einn INN 0 vol='3 - v(INP)'",
+        "vte1 TE1 0 1.2",
+        "ven BIAS_EN 0 1.2",
+        "rte0 TE0 0 1k",
+        "rte2 TE2 0 1k",
+        "rte3 TE3 0 1k",
+        "ndut VDD 0 VDDD VREF INP INN OUTP OUTN TBUSP TBUSN BIAS_EN TE0 TE1 TE2 TE3 BIAS_OK_L VDDD_OK_L tsm",
+        ".control",
+        f"pre_osdi {model.OSDI}",
+        "set wr_singlescale",
+        "dc vinp 1.0 2.0 0.0625",
+        "wrdata law.txt v(INP)-v(INN) v(OUTP)-v(OUTN) v(TBUSP)-v(TBUSN)",
+        ".endc",
+        ".end",
+    ]) + "\n")
+    (tmp_path / ".spiceinit").write_text("set ng_nomodcheck\n")
+    print(f"running {deck}")
+    done = subprocess.run([ngspice, "-b", deck.name], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    rows = np.loadtxt(tmp_path / "law.txt", ndmin=2)
+    assert rows.shape == (17, 4), done.stdout
+    angles = 100 * rows[:, 1]
+    vref = np.full(len(angles), 1.2)
+    law = transfer(angles, vref, parameters.alpha, parameters.angle_scale, parameters.angle_offset,
+                   parameters.amplitude, parameters.output_offset)
+    ends = string_voltage(angles, vref, parameters.eb, parameters.angle_scale, parameters.angle_offset)
+    assert rows[:, 2] == pytest.approx(law, abs=1e-6)
+    assert rows[:, 3] == pytest.approx(ends, abs=1e-6)
