@@ -1,13 +1,15 @@
 """Tests of the model fit, its agreement figure and the compiled model."""
 
+import json
 import math
 import shutil
 import subprocess
+from dataclasses import asdict
 
 import numpy as np
 import pytest
 
-from tidysine import model
+from tidysine import model, model_sweeps
 from tidysine.fit import MeasurementError
 from tidysine.model import Parameters, agreement, fit_blocks, measure, network_law, string_voltage, transfer
 
@@ -31,9 +33,10 @@ def write_record(path, columns):
 
 
 def top_record(path, vout_shift=None):
-    """A record of the model bench's transistor deck, made from the law: up from -100 to +100 deg and back."""
-    angle = np.concatenate([np.arange(-1.0, 1.0, 0.005), np.arange(1.0, -1.0 - 1e-9, -0.005)])
-    sweep = np.arange(len(angle)) * 0.005
+    """A record of the model bench's transistor deck, made from the law: a hold at -100 deg, then up to
+    +100 deg and back."""
+    angle = np.concatenate([np.full(20, -1.0), np.arange(-1.0, 1.0, 0.005), np.arange(1.0, -1.0 - 1e-9, -0.005)])
+    sweep = np.arange(len(angle)) * 1e-7
     pins = angle * 80.0 / 81.0
     vref = np.full_like(angle, 1.1983)
     vout = transfer(100 * pins, vref, **PLANTED)
@@ -164,8 +167,21 @@ def test_garbled_record_fails(tmp_path):
 
 def test_truncated_record_fails(tmp_path):
     path = top_record(tmp_path / "top.txt")
-    path.write_text("\n".join(path.read_text().splitlines()[:500]) + "\n")
-    with pytest.raises(MeasurementError, match="expected 801"):
+    path.write_text("\n".join(path.read_text().splitlines()[:300]) + "\n")
+    with pytest.raises(MeasurementError, match="fewer than"):
+        measure(path)
+    path = top_record(tmp_path / "top.txt")
+    path.write_text("\n".join(path.read_text().splitlines()[:600]) + "\n")
+    with pytest.raises(MeasurementError, match="both sweeps|not -100 to \\+100"):
+        measure(path)
+
+
+def test_record_out_of_time_order_fails(tmp_path):
+    path = top_record(tmp_path / "top.txt")
+    lines = path.read_text().splitlines()
+    lines[100], lines[101] = lines[101], lines[100]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasurementError, match="does not rise at every point"):
         measure(path)
 
 
@@ -228,3 +244,36 @@ def test_compiled_model_matches_the_python_law(tmp_path):
     ends = string_voltage(angles, vref, parameters.eb, parameters.angle_scale, parameters.angle_offset)
     assert rows[:, 2] == pytest.approx(law, abs=1e-6)
     assert rows[:, 3] == pytest.approx(ends, abs=1e-6)
+
+
+# Parameter files of the long sweeps
+
+def test_sweeps_read_the_kept_parameters(tmp_path):
+    path = tmp_path / "model_params.json"
+    kept = Parameters(alpha=2.5, eb=0.075, angle_scale=1.008, angle_offset=0.0, amplitude=1.003, output_offset=0.0,
+                      tfit=27.0)
+    path.write_text(json.dumps({"corner": "tt", "temp": 27.0, "vdd": 3.3, "commit": "abc1234",
+                                "parameters": asdict(kept), "figures": {}}))
+    parameters, source, _ = model_sweeps.load_parameters(path)
+    assert parameters == kept
+    assert source["commit"] == "abc1234"
+
+
+def test_sweeps_refuse_a_missing_or_garbled_parameter_file(tmp_path):
+    with pytest.raises(MeasurementError, match="run the model bench first"):
+        model_sweeps.load_parameters(tmp_path / "absent.json")
+    path = tmp_path / "model_params.json"
+    path.write_text('{"corner": "tt", "parameters": {"alpha": 2.5}}')
+    with pytest.raises(MeasurementError, match="garbled"):
+        model_sweeps.load_parameters(path)
+    path.write_text("alpha = 2.5\n")
+    with pytest.raises(MeasurementError, match="garbled"):
+        model_sweeps.load_parameters(path)
+
+
+def test_sweep_figures_of_an_ideal_sine():
+    angle = np.arange(-100.0, 100.01, 0.05)
+    figures = model_sweeps.transfer_figures(angle, np.sin(np.radians(1.004 * angle)))
+    assert figures["conformance_pct"] < 1e-6
+    assert figures["angle_scale_error_pct"] == pytest.approx(0.4, abs=1e-4)
+    assert figures["zero_cross_deg"] == pytest.approx(0.0, abs=1e-9)

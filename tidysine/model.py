@@ -25,10 +25,10 @@ VREF_NOMINAL = 1.2
 DEG_PER_VOLT = 100.0
 SPAN_DEG = 90.0
 GRID_STEP_DEG = 0.5
-SWEEP_POINTS = 801
+LEAST_POINTS = 400
 BOLTZMANN_OVER_Q = 8.617333262e-5
 
-TOP_COLUMNS = ["sweep", "angle", "pins", "vref", "vout", "fold", "string", "ru"]
+TOP_COLUMNS = ["time", "angle", "pins", "vref", "vout", "fold", "string", "ru"]
 LAW_COLUMNS = ["sweep", "angle", "pins", "vref", "vout"]
 
 
@@ -148,14 +148,19 @@ def agreement(angle_deg, transistors, model):
 # Records
 
 def up_and_down(sweep, angle_volts, columns, step_deg=GRID_STEP_DEG):
-    """The mean of the up and the down sweep on a grid, for each column, and the largest difference."""
+    """The mean of the up and the down sweep on a grid, for each column, and the largest difference.
+
+    The sweep variable (time, or a dc sweep source) must rise at every point. A hold at the lowest angle
+    before the up sweep is left out.
+    """
     sweep = np.asarray(sweep, float)
     angle = np.asarray(angle_volts, float) * DEG_PER_VOLT
     if np.any(np.diff(sweep) <= 0):
         raise MeasurementError("the sweep variable does not rise at every point")
     turn = int(np.argmax(angle))
-    up, down = slice(0, turn + 1), slice(turn, len(angle))
-    if turn + 1 < 50 or len(angle) - turn < 50:
+    start = int(np.nonzero(angle[:turn + 1] <= angle[:turn + 1].min())[0][-1])
+    up, down = slice(start, turn + 1), slice(turn, len(angle))
+    if turn + 1 - start < 50 or len(angle) - turn < 50:
         raise MeasurementError("the record does not hold both sweeps")
     if np.any(np.diff(angle[up]) <= 0) or np.any(np.diff(angle[down]) >= 0):
         raise MeasurementError("the angle does not rise to the turn and fall after it")
@@ -174,18 +179,15 @@ def up_and_down(sweep, angle_volts, columns, step_deg=GRID_STEP_DEG):
     return grid, means, differences
 
 
-def read_record(path, names, points=SWEEP_POINTS):
-    columns = read_columns(path, len(names), least=8)
-    if columns.shape[1] != points:
-        raise MeasurementError(f"{path}: {columns.shape[1]} points, expected {points}")
-    return dict(zip(names, columns))
+def read_record(path, names, least=LEAST_POINTS):
+    return dict(zip(names, read_columns(path, len(names), least=least)))
 
 
 def measure(top_path, law_path=None, temperature_c=27.0):
     """Figures of the transistor record, and with the model's record, their agreement."""
     top = read_record(top_path, TOP_COLUMNS)
     grid, (pins, vref, vout, fold, string, ru), differences = up_and_down(
-        top["sweep"], top["angle"], [top[name] for name in ("pins", "vref", "vout", "fold", "string", "ru")])
+        top["time"], top["angle"], [top[name] for name in ("pins", "vref", "vout", "fold", "string", "ru")])
     parameters = fit_blocks(DEG_PER_VOLT * pins, vref, fold, string, temperature_c)
     fold_model = transfer(DEG_PER_VOLT * pins, vref, parameters.alpha, parameters.angle_scale,
                           parameters.angle_offset, parameters.amplitude, parameters.output_offset)
