@@ -87,3 +87,50 @@ FORCE:
 # Keep build/signoff, which holds the sign-off runs
 clean:
 	rm -f $(BUILD)/tidysine_ctrl.vvp
+
+# Long sweeps of the behavioural model, outside CI
+# The model bench fits the parameters once for each corner, and at tt also at 3.0 and 3.6 V and at -40
+# and 125 C, two runs at a time. A fit that exists is kept; remove build/model to fit again.
+MODEL_RUNS := $(BUILD)/model
+MODEL_DOC := doc/model
+MODEL_FIT = $(MODEL_RUNS)/$(1)/spec/model/$(2)/model_params.json
+MODEL_TT := $(call MODEL_FIT,tt,tt)
+MODEL_FITS := $(MODEL_TT) $(call MODEL_FIT,slow_cold,slow_cold) $(call MODEL_FIT,fast_hot,fast_hot) \
+	$(call MODEL_FIT,tt_3.0,tt_vdd_3.0) $(call MODEL_FIT,tt_3.6,tt_vdd_3.6) \
+	$(call MODEL_FIT,tt_-40,tt_temp_-40.0) $(call MODEL_FIT,tt_125,tt_temp_125.0)
+MODEL_SWEEPS := $(PYTHON) -m tidysine.model_sweeps --work $(MODEL_RUNS)/sweeps --out $(MODEL_DOC)
+
+.PHONY: model-fits model-fit-table model-sweeps model-conformance model-coefficients model-temperature model-distortion
+
+model-fits: rtl model gds
+	$(MAKE) -j2 $(MODEL_FITS)
+
+$(MODEL_RUNS)/%/model_params.json:
+	@run="$(word 3,$(subst /, ,$@))"; corner="$${run%%_[-0-9]*}"; at=""; \
+	case "$$run" in *_3.*) at="--at vdd=$${run##*_}";; *_-*|*_1[0-9]*) at="--at temp=$${run##*_}";; esac; \
+	echo "model-fits: $$run"; \
+	$(SIGNOFF) sim $(CONFIG) model --corner $$corner $$at --samples 0 --out $(MODEL_RUNS)/$$run
+
+model-sweeps: model-fit-table model-conformance model-temperature model-distortion
+
+model-fit-table:
+	$(MODEL_SWEEPS) fits tt=$(MODEL_TT) slow_cold=$(call MODEL_FIT,slow_cold,slow_cold) \
+	  fast_hot=$(call MODEL_FIT,fast_hot,fast_hot) tt_3.0V=$(call MODEL_FIT,tt_3.0,tt_vdd_3.0) \
+	  tt_3.6V=$(call MODEL_FIT,tt_3.6,tt_vdd_3.6) tt_-40C=$(call MODEL_FIT,tt_-40,tt_temp_-40.0) \
+	  tt_125C=$(call MODEL_FIT,tt_125,tt_temp_125.0)
+
+model-conformance: model
+	$(MODEL_SWEEPS) conformance tt=$(MODEL_TT) slow_cold=$(call MODEL_FIT,slow_cold,slow_cold) \
+	  fast_hot=$(call MODEL_FIT,fast_hot,fast_hot)
+
+model-coefficients: model
+	$(MODEL_SWEEPS) coefficients reference=$(MODEL_TT) cold=$(call MODEL_FIT,tt_-40,tt_temp_-40.0) \
+	  hot=$(call MODEL_FIT,tt_125,tt_temp_125.0)
+
+model-temperature: model-coefficients
+	$(MODEL_SWEEPS) temperature --coefficients $(MODEL_DOC)/model_coefficients.json \
+	  3.0=$(call MODEL_FIT,tt_3.0,tt_vdd_3.0) 3.3=$(MODEL_TT) 3.6=$(call MODEL_FIT,tt_3.6,tt_vdd_3.6)
+
+model-distortion: model
+	$(MODEL_SWEEPS) distortion tt=$(MODEL_TT) slow_cold=$(call MODEL_FIT,slow_cold,slow_cold) \
+	  fast_hot=$(call MODEL_FIT,fast_hot,fast_hot)

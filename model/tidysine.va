@@ -22,6 +22,8 @@ module tidysine(VDD, VSS, VDDD, VREF, INP, INN, OUTP, OUTN, TBUSP, TBUSN,
     parameter real tfit = 27.0;
     parameter real tc_angle_scale = 0.0;
     parameter real tc_amplitude = 0.0;
+    parameter real tc_alpha = 0.0;
+    parameter real tc2_alpha = 0.0;
 
     // Pins
     parameter real vref_nominal = 1.2 from (0:inf);
@@ -76,7 +78,9 @@ module tidysine(VDD, VSS, VDDD, VREF, INP, INN, OUTP, OUTN, TBUSP, TBUSN,
 
         // Scale with temperature and VREF
         tk = $temperature;
-        alpha_t = alpha * (tfit + `P_CELSIUS0) / tk;
+        // Alpha goes as 1/T, with a correction for the r_e and self-heating that the fit takes up
+        alpha_t = alpha * (tfit + `P_CELSIUS0) / tk * (1.0 + tc_alpha * (tk - tfit - `P_CELSIUS0)
+                  + tc2_alpha * (tk - tfit - `P_CELSIUS0) * (tk - tfit - `P_CELSIUS0));
         scale_t = angle_scale * (1.0 + tc_angle_scale * (tk - tfit - `P_CELSIUS0));
         amplitude_t = amplitude * (1.0 + tc_amplitude * (tk - tfit - `P_CELSIUS0));
 

@@ -140,6 +140,8 @@ def test_measure_fits_a_record_of_the_law(tmp_path):
     assert parameters.angle_scale == pytest.approx(PLANTED["angle_scale"], rel=1e-6)
     assert results["block_fit_error_pct"] < 1e-4
     assert results["eb_ru_v"] == pytest.approx(0.075, rel=1e-9)
+    assert parameters.input_resistance == pytest.approx(80e3, rel=1e-6)
+    assert parameters.vref_resistance == pytest.approx(1e3 * 1.1983 / (1.2 - 1.1983), rel=1e-6)
 
 
 def test_measure_compares_with_the_model_record(tmp_path):

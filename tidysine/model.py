@@ -41,6 +41,8 @@ class Parameters:
     amplitude: float
     output_offset: float
     tfit: float
+    input_resistance: float = 80e3
+    vref_resistance: float = 700e3
 
     def model_line(self, name="tsm"):
         values = " ".join(f"{key}={value:.9g}" for key, value in asdict(self).items())
@@ -179,6 +181,15 @@ def up_and_down(sweep, angle_volts, columns, step_deg=GRID_STEP_DEG):
     return grid, means, differences
 
 
+def source_load(pin, source, source_ohms=1e3):
+    """The load that divides the source down to the pin through the bench's 1 kOhm."""
+    pin, source = np.broadcast_arrays(np.asarray(pin, float), np.asarray(source, float))
+    ratio = float(np.dot(pin, source) / np.dot(source, source))
+    if not 0.5 < ratio < 1.0:
+        raise MeasurementError(f"the pins carry {ratio:.4f} of the source")
+    return source_ohms * ratio / (1.0 - ratio)
+
+
 def read_record(path, names, least=LEAST_POINTS):
     return dict(zip(names, read_columns(path, len(names), least=least)))
 
@@ -189,6 +200,9 @@ def measure(top_path, law_path=None, temperature_c=27.0):
     grid, (pins, vref, vout, fold, string, ru), differences = up_and_down(
         top["time"], top["angle"], [top[name] for name in ("pins", "vref", "vout", "fold", "string", "ru")])
     parameters = fit_blocks(DEG_PER_VOLT * pins, vref, fold, string, temperature_c)
+    # Match the model's pin loads to the circuit's, as the bench drives both through 1 kOhm
+    parameters.input_resistance = source_load(DEG_PER_VOLT * pins, grid)
+    parameters.vref_resistance = source_load(vref, VREF_NOMINAL)
     fold_model = transfer(DEG_PER_VOLT * pins, vref, parameters.alpha, parameters.angle_scale,
                           parameters.angle_offset, parameters.amplitude, parameters.output_offset)
     results = {
@@ -243,10 +257,14 @@ def corner_lines(header):
     return [line for line in Path(header).read_text().splitlines() if line.split()[:1] and line.split()[0].lower() in keep]
 
 
-def write_spiceinit(folder):
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "ihp-sg13g2")
-    osdi = [kit / "libs.tech" / "ngspice" / "osdi" / name for name in
-            ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")] + [OSDI]
+def write_spiceinit(folder, kit=True):
+    """Write the start-up file that loads the kit's compiled models and the behavioural model.
+
+    The kit is named here rather than taken from PDK, which may name another kit in the shell.
+    """
+    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    names = ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi") if kit else ()
+    osdi = [models / name for name in names] + [OSDI]
     missing = [str(path) for path in osdi if not path.is_file()]
     if missing:
         raise MeasurementError(f"missing compiled models: {', '.join(missing)}")
