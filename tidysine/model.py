@@ -200,9 +200,12 @@ def measure(top_path, law_path=None, temperature_c=27.0):
     grid, (pins, vref, vout, fold, string, ru), differences = up_and_down(
         top["time"], top["angle"], [top[name] for name in ("pins", "vref", "vout", "fold", "string", "ru")])
     parameters = fit_blocks(DEG_PER_VOLT * pins, vref, fold, string, temperature_c)
+
     # Match the model's pin loads to the circuit's, as the bench drives both through 1 kOhm
     parameters.input_resistance = source_load(DEG_PER_VOLT * pins, grid)
     parameters.vref_resistance = source_load(vref, VREF_NOMINAL)
+
+    # Compare the fitted law with the fold output
     fold_model = transfer(DEG_PER_VOLT * pins, vref, parameters.alpha, parameters.angle_scale,
                           parameters.angle_offset, parameters.amplitude, parameters.output_offset)
     results = {
