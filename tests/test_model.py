@@ -32,14 +32,14 @@ def write_record(path, columns):
     path.write_text("\n".join(" ".join(f"{value:.9e}" for value in row) for row in zip(*columns)) + "\n")
 
 
-def top_record(path, vout_shift=None):
+def top_record(path, vout_shift=None, vout_gain=1.0):
     """A record of the model bench's transistor deck, made from the law: a hold at -100 deg, then up to
     +100 deg and back."""
     angle = np.concatenate([np.full(20, -1.0), np.arange(-1.0, 1.0, 0.005), np.arange(1.0, -1.0 - 1e-9, -0.005)])
     sweep = np.arange(len(angle)) * 1e-7
     pins = angle * 80.0 / 81.0
     vref = np.full_like(angle, 1.1983)
-    vout = transfer(100 * pins, vref, **PLANTED)
+    vout = vout_gain * transfer(100 * pins, vref, **PLANTED)
     if vout_shift is not None:
         vout = vout + vout_shift(100 * angle)
     folded = transfer(100 * pins, vref, **PLANTED)
@@ -142,6 +142,12 @@ def test_measure_fits_a_record_of_the_law(tmp_path):
     assert results["eb_ru_v"] == pytest.approx(0.075, rel=1e-9)
     assert parameters.input_resistance == pytest.approx(80e3, rel=1e-6)
     assert parameters.vref_resistance == pytest.approx(1e3 * 1.1983 / (1.2 - 1.1983), rel=1e-6)
+    assert parameters.output_resistance == model.LEAST_OUTPUT_OHMS
+
+
+def test_measure_finds_the_buffers_loss(tmp_path):
+    parameters, _ = measure(top_record(tmp_path / "top.txt", vout_shift=lambda angle: 0.0, vout_gain=0.996))
+    assert parameters.output_resistance == pytest.approx(5e3 * (1 / 0.996 - 1), rel=1e-6)
 
 
 def test_measure_compares_with_the_model_record(tmp_path):

@@ -27,6 +27,8 @@ SPAN_DEG = 90.0
 GRID_STEP_DEG = 0.5
 LEAST_POINTS = 400
 BOLTZMANN_OVER_Q = 8.617333262e-5
+LOAD_OHMS = 10e3
+LEAST_OUTPUT_OHMS = 0.01
 
 TOP_COLUMNS = ["time", "angle", "pins", "vref", "vout", "fold", "string", "ru"]
 LAW_COLUMNS = ["sweep", "angle", "pins", "vref", "vout"]
@@ -43,6 +45,7 @@ class Parameters:
     tfit: float
     input_resistance: float = 80e3
     vref_resistance: float = 700e3
+    output_resistance: float = 20.0
 
     def model_line(self, name="tsm"):
         values = " ".join(f"{key}={value:.9g}" for key, value in asdict(self).items())
@@ -190,6 +193,15 @@ def source_load(pin, source, source_ohms=1e3):
     return source_ohms * ratio / (1.0 - ratio)
 
 
+def output_load(fold, vout, load_ohms=LOAD_OHMS):
+    """The output resistance a side that gives the buffers' gain from the fold output into the load."""
+    basis = np.column_stack([fold, np.ones_like(fold)])
+    gain = float(np.linalg.lstsq(basis, vout, rcond=None)[0][0])
+    if not 0.5 < gain < 1.5:
+        raise MeasurementError(f"the buffers' gain reads {gain:.4f}")
+    return max(load_ohms * (1.0 / gain - 1.0) / 2.0, LEAST_OUTPUT_OHMS)
+
+
 def read_record(path, names, least=LEAST_POINTS):
     return dict(zip(names, read_columns(path, len(names), least=least)))
 
@@ -201,9 +213,11 @@ def measure(top_path, law_path=None, temperature_c=27.0):
         top["time"], top["angle"], [top[name] for name in ("pins", "vref", "vout", "fold", "string", "ru")])
     parameters = fit_blocks(DEG_PER_VOLT * pins, vref, fold, string, temperature_c)
 
-    # Match the model's pin loads to the circuit's, as the bench drives both through 1 kOhm
+    # Match the model's pin loads to the circuit's, as the bench drives both through 1 kOhm and loads
+    # them with 10 kOhm
     parameters.input_resistance = source_load(DEG_PER_VOLT * pins, grid)
     parameters.vref_resistance = source_load(vref, VREF_NOMINAL)
+    parameters.output_resistance = output_load(fold, vout)
 
     # Compare the fitted law with the fold output
     fold_model = transfer(DEG_PER_VOLT * pins, vref, parameters.alpha, parameters.angle_scale,
