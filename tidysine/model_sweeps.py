@@ -146,7 +146,7 @@ def transfer_figures(angle, vout):
 
 
 def source_text(source):
-    return f"{source['file']} (corner {source['corner']}, {source['vdd']:g} V, {source['temp']:g} C, commit {source['commit']})"
+    return f"``{source['file']}`` (corner {source['corner']}, {source['vdd']:g} V, {source['temp']:g} C, commit {source['commit']})"
 
 
 def spans(peaks, step=0.5):
@@ -187,7 +187,7 @@ def fit_table(parameter_files, out):
         parameters, source, figures = load_parameters(path)
         sources.append(source)
         record[name] = {"source": source, "parameters": asdict(parameters), "figures": figures}
-        rows.append([name, f"{parameters.alpha:.4f}", f"{1e3 * parameters.eb:.2f} mV", f"{parameters.angle_scale:.5f}",
+        rows.append([f"``{name}``", f"{parameters.alpha:.4f}", f"{1e3 * parameters.eb:.2f} mV", f"{parameters.angle_scale:.5f}",
                      f"{parameters.angle_offset:.4f} deg", f"{parameters.amplitude:.4f} V",
                      f"{1e3 * parameters.output_offset:.3f} mV",
                      f"{figures.get('transistor_conformance_pct', float('nan')):.4f} %",
