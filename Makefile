@@ -141,3 +141,14 @@ model-distortion: model
 	$(MODEL_SWEEPS) distortion tt=$(MODEL_TT) slow_cold=$(call MODEL_FIT,slow_cold,slow_cold) \
 	  fast_hot=$(call MODEL_FIT,fast_hot,fast_hot)
 
+
+# Remake the datasheet and its plots from fresh runs: the specification's benches at the three
+# corners, the model's fits and long sweeps, and the core's picture
+.PHONY: datasheet
+datasheet: rtl model gds
+	rm -rf $(MODEL_RUNS)
+	$(SIGNOFF) run $(CONFIG) --only spec
+	$(MAKE) model-fits
+	$(MAKE) model-sweeps
+	$(PYTHON) layout/plot.py
+	$(PYTHON) -m tidysine.datasheet $(BUILD)/signoff/tidysine $(MODEL_DOC) doc

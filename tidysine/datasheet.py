@@ -1,0 +1,476 @@
+"""Datasheet generator.
+
+Generates doc/datasheet.rst and its plots (doc/datasheet_*.png) from a fresh sign-off run's folder and
+the model's sweep records; `make datasheet` makes those runs first and then calls this module.
+"""
+
+import math
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+from datetime import datetime, timezone
+from pathlib import Path
+
+import numpy as np
+
+from . import conformance, toptran
+from .fit import MeasurementError, fit_sine, read_columns
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ["tt", "slow_cold", "fast_hot"]
+CORNER_TEMPERATURE = {"tt": 27, "slow_cold": -40, "fast_hot": 125}
+STARTUP_SHOWN_US = 150
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+# Benches whose deck holds the drawn core, simulated from its extraction
+EXTRACTED = {"conformance", "testbus", "top_tran", "powerup", "loop_ac", "vtoi_ac", "model"}
+
+
+@dataclass
+class Characteristic:
+    label: str
+    bench: str
+    figure: str
+    unit: str
+    digits: int = 3
+    scale: float = 1.0
+    corners: tuple = tuple(CORNERS)
+    limit: str = ""
+
+
+CHARACTERISTICS = [
+    Characteristic("Law conformance over +-90 deg, after the four-term fit", "conformance", "conformance_pct", "%",
+                   limit="at most 1.5"),
+    Characteristic("Amplitude at +90 deg, untrimmed", "conformance", "amplitude_v", "V", 4, limit="0.97 to 1.03"),
+    Characteristic("Zero crossing, before the fit", "conformance", "zero_cross_deg", "deg", 3,
+                   limit="-0.5 to 0.5"),
+    Characteristic("Angle scale error", "conformance", "angle_scale_error_pct", "%", limit="at most 1.0"),
+    Characteristic("Supply current, bias running, angle at -100 deg", "conformance", "supply_ma", "mA"),
+    Characteristic("Test-bus readout error, nine angles", "testbus", "readout_error_pct", "%",
+                   limit="at most 0.5"),
+    Characteristic("Sine error of the settled 10 kHz output", "top_tran", "sine_error_pct", "%",
+                   limit="at most 1.5"),
+    Characteristic("Harmonic distortion of the settled 10 kHz output", "top_tran", "thd_db", "dB",
+                   limit="at most -50"),
+    Characteristic("Power at 3.3 V, 27 C", "top_tran", "power_mw", "mW", corners=("tt",), limit="at most 11"),
+    Characteristic("READY after VDD starts", "top_tran", "ready_us", "us"),
+    Characteristic("VREF load current", "top_tran", "vref_current_ua", "uA", limit="at most 2"),
+    Characteristic("Settled tail current I_E", "top_tran", "settled_ie_ua", "uA"),
+    Characteristic("Peak network V_CE, whole transient", "top_tran", "peak_vce_v", "V", limit="at most 1.6"),
+    Characteristic("Peak network V_CE, power-up with VREF late", "powerup", "peak_vce_v", "V",
+                   limit="at most 1.6"),
+    Characteristic("E_B generator start-up to 1 %", "ebgen_start", "startup_us", "us", limit="at most 20"),
+    Characteristic("Amplitude loop phase margin", "loop_ac", "phase_margin_deg", "deg", 1, limit="at least 55"),
+    Characteristic("E_B generator and buffer phase margin", "ebgen_ac", "phase_margin_deg", "deg", 1,
+                   limit="at least 45"),
+    Characteristic("Output buffer phase margin", "outbuf_ac", "phase_margin_deg", "deg", 1, limit="at least 45"),
+    Characteristic("V-to-I servo phase margin", "vtoi_ac", "phase_margin_deg", "deg", 1, limit="at least 45"),
+    Characteristic("Model against the transistors, conformance curve", "model", "agreement_pct", "%",
+                   limit="at most 0.3"),
+]
+
+
+def read_figures(folder):
+    """Every 'name = number' line of a run folder's logs, the post-processor's last."""
+    folder = Path(folder)
+    logs = [folder / name for name in ("run.log", "command.log", "post.log") if (folder / name).is_file()]
+    if not logs:
+        raise MeasurementError(f"{folder}: no run.log, command.log or post.log")
+    values = {}
+    for log in logs:
+        for line in log.read_text(errors="replace").splitlines():
+            match = FIGURE_LINE.match(line)
+            if match:
+                try:
+                    values[match.group(1)] = float(match.group(2))
+                except ValueError:
+                    continue
+    return values
+
+
+def spread(values):
+    """Least, typical (the first, tt) and greatest of one figure over the corners."""
+    if not values or any(not math.isfinite(value) for value in values):
+        raise MeasurementError("a corner has no finite figure")
+    return min(values), values[0], max(values)
+
+
+def source(bench):
+    if bench == "model":
+        return "model against extracted"
+    return "extracted core" if bench in EXTRACTED else "schematic"
+
+
+def characteristics_table(run):
+    rows = []
+    for item in CHARACTERISTICS:
+        values = []
+        for corner in item.corners:
+            figures = read_figures(Path(run) / "spec" / item.bench / corner)
+            if item.figure not in figures:
+                raise MeasurementError(f"{item.bench} at {corner} printed no {item.figure}")
+            values.append(item.scale * figures[item.figure])
+        least, typical, greatest = spread(values)
+        rows.append((item, least, typical, greatest))
+    return rows
+
+
+def number(value, digits):
+    return f"{value:.{digits}g}" if abs(value) >= 1e-3 or value == 0 else f"{value:.2e}"
+
+
+def transfer_records(run):
+    curves = {}
+    for corner in CORNERS:
+        path = Path(run) / "spec" / "conformance" / corner / "conformance.txt"
+        record = dict(zip(conformance.COLUMNS, read_columns(path, len(conformance.COLUMNS))))
+        grid, curve, _ = conformance.sweep_average(record["time"], record["angle"], record["vout"])
+        fit = fit_sine(grid, curve)
+        inside = np.abs(grid) <= 90
+        residual = curve - (fit.amplitude_v * np.sin(np.radians(fit.scale * grid + fit.angle_offset_deg))
+                            + fit.offset_v)
+        curves[corner] = (grid, curve, inside, 100 * residual / fit.amplitude_v)
+    return curves
+
+
+def startup_records(run):
+    records = {}
+    for corner in CORNERS:
+        path = Path(run) / "spec" / "top_tran" / corner / "toptran.txt"
+        records[corner] = dict(zip(toptran.COLUMNS, read_columns(path, len(toptran.COLUMNS))))
+    return records
+
+
+def plot_transfer(curves, path):
+    import matplotlib.pyplot as plt
+
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
+    for corner, (grid, curve, inside, error) in curves.items():
+        label = f"{corner}, {CORNER_TEMPERATURE[corner]} C"
+        upper.plot(grid, curve, label=label)
+        lower.plot(grid[inside], error[inside], label=label)
+    upper.set_ylabel("OUTP - OUTN (V)")
+    upper.legend(fontsize=8)
+    upper.grid(alpha=0.3)
+    lower.set_xlabel("input angle (deg)")
+    lower.set_ylabel("conformance error (% of amplitude)")
+    lower.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+    plt.close(figure)
+
+
+def plot_startup(records, path):
+    import matplotlib.pyplot as plt
+
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
+    for corner, record in records.items():
+        time = 1e6 * record["time"]
+        shown = time <= STARTUP_SHOWN_US
+        upper.plot(time[shown], record["vout"][shown], label=f"{corner}, {CORNER_TEMPERATURE[corner]} C",
+                   linewidth=0.8)
+        lower.plot(time[shown], record["ready"][shown], label=f"READY, {corner}")
+    time = 1e6 * records["tt"]["time"]
+    shown = time <= STARTUP_SHOWN_US
+    lower.plot(time[shown], records["tt"]["vdd"][shown], "k--", label="VDD, tt", linewidth=0.8)
+    upper.set_ylabel("OUTP - OUTN (V)")
+    upper.legend(fontsize=8)
+    upper.grid(alpha=0.3)
+    lower.set_xlabel("time from VDD start (us)")
+    lower.set_ylabel("V")
+    lower.legend(fontsize=8)
+    lower.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+    plt.close(figure)
+
+
+def git_state():
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", "cells", "benches",
+                             "model", "rtl", "layout", "tidysine", "signoff", "flow"],
+                            cwd=ROOT, capture_output=True, text=True)
+    if commit.returncode != 0:
+        raise MeasurementError("git cannot name the commit")
+    return commit.stdout.strip(), bool(status.stdout.strip())
+
+
+PINS = [
+    ("VDD, VSS", "supply", "3.0 to 3.6 V", "analog supply and ground"),
+    ("VDDD", "supply", "1.08 to 1.32 V", "logic supply, returned to VSS; either supply may come up first"),
+    ("VREF", "input", "1.2 V", "reference from the bandgap, through up to 1 kOhm"),
+    ("INP, INN", "input", "10 mV/deg differential, common mode 1.0 to 2.0 V",
+     "angle; +-0.9 V is +-90 deg, valid to +-180 deg"),
+    ("OUTP, OUTN", "output", "1.0 V peak differential, common mode 0.9 V",
+     "sine into 10 kOhm in parallel with 5 pF across the pair"),
+    ("TBUSP, TBUSN", "output", "analog", "test bus, for a 10 MOhm, 10 pF meter on each line"),
+    ("CLK", "input", "1.2 V logic, up to 20 MHz", "logic clock; may stop"),
+    ("RST_N", "input", "1.2 V logic", "asynchronous reset, active low; may be tied high"),
+    ("PD", "input", "1.2 V logic", "power-down, active high, acts without a clock"),
+    ("TEST, TSEL[1:0]", "input", "1.2 V logic", "test mode and test channel"),
+    ("READY", "output", "1.2 V logic", "high while the output is valid"),
+]
+
+CONDITIONS = [
+    ("Analog supply VDD", "3.0", "3.3", "3.6", "V"),
+    ("Logic supply VDDD", "1.08", "1.2", "1.32", "V"),
+    ("Junction temperature", "-40", "27", "125", "C"),
+    ("VREF", "", "1.2", "", "V"),
+    ("VREF source resistance", "", "1", "", "kOhm"),
+    ("Input common mode", "1.0", "1.5", "2.0", "V"),
+    ("Input angle, sine range", "-90", "", "90", "deg"),
+    ("Excitation frequency", "1", "10", "20", "kHz"),
+    ("Clock frequency", "", "", "20", "MHz"),
+]
+
+CHANNELS = [
+    ("0", "XA and XB, the fold outputs ahead of the output buffers", "none"),
+    ("1", "the X string ends, 5 E_B per 180 deg of network angle", "none"),
+    ("2", "VSUM and VREF, the amplitude loop's inputs", "100 kOhm"),
+    ("3", "the two ends of one string unit R_u, which carry E_B", "100 kOhm"),
+]
+
+
+def rst_table(header, rows):
+    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
+    for row in rows:
+        lines.append("  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip())
+    lines.append(rule)
+    return "\n".join(lines)
+
+
+def characteristics_rst(rows):
+    table = []
+    for item, least, typical, greatest in rows:
+        if len(item.corners) == 1:
+            table.append((item.label, "", number(typical, item.digits), "", item.unit, item.limit,
+                          source(item.bench)))
+        else:
+            table.append((item.label, number(least, item.digits), number(typical, item.digits),
+                          number(greatest, item.digits), item.unit, item.limit, source(item.bench)))
+    return rst_table(("Characteristic", "Min", "Typ", "Max", "Unit", "Limit", "Source"), table)
+
+
+def write_datasheet(run, sweeps, output):
+    """Write doc/datasheet.rst and its plots; run is the sign-off run's folder, sweeps the model's records."""
+    run, sweeps, output = Path(run), Path(sweeps), Path(output)
+    commit, dirty = git_state()
+    made = datetime.now(timezone.utc).strftime("%Y-%m-%d")
+    state = f"commit {commit}" + (" with uncommitted changes" if dirty else "")
+
+    # Read the sign-off run
+    print(f"datasheet: reading the sign-off run in {run}")
+    rows = characteristics_table(run)
+
+    # Draw the curves
+    print("datasheet: drawing the transfer and start-up curves")
+    plot_transfer(transfer_records(run), output / "datasheet_transfer.png")
+    plot_startup(startup_records(run), output / "datasheet_startup.png")
+    print(f"datasheet: drawing the model's sweeps from {sweeps}")
+    sweep_text = model_sweeps(sweeps, output)
+
+    # Write the text
+    text = DATASHEET.format(
+        state=state, made=made,
+        pins=rst_table(("Pin", "Direction", "Level", "Function"), PINS),
+        conditions=rst_table(("Condition", "Min", "Typ", "Max", "Unit"), CONDITIONS),
+        characteristics=characteristics_rst(rows),
+        channels=rst_table(("TSEL", "TBUSP and TBUSN carry", "Series resistance"), CHANNELS),
+        sweeps=sweep_text)
+    (output / "datasheet.rst").write_text(text)
+    print(f"datasheet: wrote {output / 'datasheet.rst'}")
+
+
+DATASHEET = """\
+.. Generated by tidysine/datasheet.py through make datasheet, from the runs named below. Edit the
+   generator, not this file.
+
+tidysine datasheet
+==================
+
+tidysine turns a differential triangle at INP and INN into a differential sine of 1.0 V peak at OUTP
+and OUTN, for the resolver and LVDT excitation channel of a position-sensor chip. It is built in IHP
+SG13G2 and runs from 3.0 to 3.6 V over -40 to 125 C. A six-transistor npn13G2 Gilbert network shapes
+the angle, and an identical network held at 90 deg sets the tail current, so the output amplitude is
+VREF R_L/R_A and follows VREF, while the network's efficiency cancels. E_B = VREF/16 sets the angle
+scale, so a 10 mV/deg input reaches 90 deg of the network at 0.9 V at every temperature.
+
+Every figure below comes from one sign-off run (``signoff run signoff/tidysine.toml --only spec``) of
+{state}, made by ``make datasheet`` on {made}, at the three corners of the specification: tt (typical
+process, 3.3 V, 27 C), slow_cold (slow MOS, worst-case passives and HBT, 3.0 V, -40 C) and fast_hot
+(fast MOS, best-case passives and HBT, 3.6 V, 125 C). Typical is tt, and min and max are taken over
+the three corners. "Extracted core" means the network core was simulated from its drawn and extracted
+layout with every other block from its transistor schematic. "Schematic" means the bench holds no part
+of the core. "Model" means the Verilog-A model, fitted at each corner to the transistors of the same run.
+
+Pins
+----
+
+{pins}
+
+Operating conditions
+--------------------
+
+{conditions}
+
+Characteristics
+---------------
+
+{characteristics}
+
+The amplitude and the angle scale follow VREF. The amplitude goes as VREF and the angle scale as
+1/VREF, so a bandgap error reaches both one to one.
+
+Power-up, power-down and test
+-----------------------------
+
+You can bring up VDD and VDDD in either order. While VDDD is absent the IP holds itself in power-down.
+Once both are up, the logic enables the bias on the third clock edge after RST_N, PD and VDDD_OK are
+all released. The E_B generator then starts, and BIAS_OK rises once both bias currents pass
+90 % of their values and VREF is present. READY rises exactly 1024 clock cycles later (51.2 us at
+20 MHz). The amplitude loop starts only when BIAS_OK rises, so the output shows a short transient
+before READY and must be used only while READY is high.
+
+PD acts without a clock. It stops every current and takes the output to its power-down level, and it
+clears READY at once. A loss of VREF drops BIAS_OK and READY without a clock.
+
+With TEST high and READY high, TSEL selects one channel onto the test bus. A new TSEL is taken after
+two equal samples and one clock cycle with every channel open.
+
+{channels}
+
+Curves
+------
+
+Transfer and conformance error at -40, 27 and 125 C (extracted core, the sign-off run's conformance
+bench, the mean of an up and a down sweep at 2 deg/us):
+
+.. image:: datasheet_transfer.png
+
+Start-up of the whole circuit with the 10 kHz triangle live from the start (extracted core, the
+sign-off run's top_tran bench). VDD and VREF ramp from 0 in 10 us, VDDD from 20 to 30 us, RST_N is
+released at 35 us and PD at 40 us, with a 20 MHz clock:
+
+.. image:: datasheet_startup.png
+
+{sweeps}
+
+Layout of the core (built by ``make gds``, drawn by ``make layout-png``):
+
+.. image:: core_layout.png
+"""
+
+
+def source_name(source):
+    return f"{source['corner']} at {source['vdd']:g} V and {source['temp']:g} C, commit {source['commit']}"
+
+
+def model_sweeps(sweeps, output):
+    """Plot the model's temperature and distortion sweeps and return their part of the text."""
+    import json
+
+    import matplotlib.pyplot as plt
+
+    temperature_path, distortion_path = sweeps / "model_temperature.json", sweeps / "model_distortion.json"
+    for path in (temperature_path, distortion_path):
+        if not path.is_file():
+            raise MeasurementError(f"{path}: no such record (run make model-fits model-sweeps)")
+    temperature = json.loads(temperature_path.read_text())
+    distortion = json.loads(distortion_path.read_text())
+
+    # Draw amplitude and angle scale against temperature
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
+    fits = []
+    for supply, sweep in sorted(temperature["supplies"].items(), key=lambda item: float(item[0])):
+        points = sweep["points"]
+        if not points:
+            raise MeasurementError(f"the temperature sweep at {supply} V has no points")
+        temps = [point["temp"] for point in points]
+        upper.plot(temps, [point["amplitude_v"] for point in points], label=f"{float(supply):g} V")
+        lower.plot(temps, [100 * (point["angle_scale"] - 1) for point in points], label=f"{float(supply):g} V")
+        fits.append(source_name(sweep["source"]))
+    upper.set_ylabel("amplitude at +90 deg (V)")
+    upper.legend(fontsize=8)
+    upper.grid(alpha=0.3)
+    lower.set_xlabel("temperature (C)")
+    lower.set_ylabel("angle scale - 1 (%)")
+    lower.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(output / "datasheet_temperature.png", dpi=80)
+    plt.close(figure)
+
+    # Draw distortion against the triangle's peak
+    figure, axis = plt.subplots(figsize=(6, 3.2))
+    corners, under = [], []
+    for corner in CORNERS:
+        if corner not in distortion:
+            raise MeasurementError(f"the distortion sweep has no {corner}")
+        sweep = distortion[corner]
+        axis.plot(sweep["peak_deg"], sweep["thd_db"], label=f"{corner}, {CORNER_TEMPERATURE[corner]} C")
+        corners.append(source_name(sweep["source"]))
+        under.append(set(sweep["under_limit_deg"]))
+    axis.axhline(-50, color="k", linestyle="--", linewidth=0.8, label="-50 dB")
+    axis.set_xlabel("triangle peak (deg)")
+    axis.set_ylabel("THD, harmonics 2 to 29 (dB)")
+    axis.legend(fontsize=8)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(output / "datasheet_distortion.png", dpi=80)
+    plt.close(figure)
+
+    common = sorted(set.intersection(*under))
+    if common:
+        window = f"the triangle's peak must lie from {common[0]:g} to {common[-1]:g} deg"
+    else:
+        window = "no triangle peak of the sweep's grid reaches it"
+    return MODEL_CURVES.format(temperature_fits="; ".join(fits), distortion_fits="; ".join(corners),
+                               window=window, step=distortion_step(distortion))
+
+
+def distortion_step(distortion):
+    peaks = np.asarray(distortion["tt"]["peak_deg"], float)
+    steps = np.diff(peaks)
+    if len(steps) == 0 or np.any(steps <= 0):
+        raise MeasurementError("the distortion sweep's peaks are not rising")
+    return f"{steps.min():g}"
+
+
+MODEL_CURVES = """\
+Amplitude and angle scale against temperature at 3.0, 3.3 and 3.6 V (model, ``make model-sweeps``).
+Each supply uses the model fitted at tt and that supply, with the temperature coefficients fitted at
+tt from -40 to 125 C (fits: {temperature_fits}). Process corners are not swept here. The angle scale
+is the four-term fit's, so it shows how far the network's own law departs from a sine of the input
+angle as alpha moves with temperature.
+
+.. image:: datasheet_temperature.png
+
+Harmonic distortion of the output for a 10 kHz triangle against the triangle's peak angle (model,
+``make model-sweeps``; fits: {distortion_fits}). The distortion is lowest where the triangle reaches
+the network's 90 deg. For -50 dB at all three corners {window} (the sweep's grid is {step} deg), so
+the triangle's amplitude must be set to 0.9 V peak differential with little tolerance.
+
+.. image:: datasheet_distortion.png
+"""
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 3:
+        print("usage: python3 -m tidysine.datasheet SIGNOFF_RUN MODEL_SWEEPS OUTPUT", file=sys.stderr)
+        return 2
+    import matplotlib
+
+    matplotlib.use("Agg")
+    try:
+        write_datasheet(*argv)
+    except MeasurementError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
