@@ -3,8 +3,7 @@ Design review
 
 The plan was reviewed before design by reading it against the specification, and reviewed a second
 time later in the same way. Each finding below holds a failing case, the fix taken in the design and
-the test or run that covers it. "Planned" means the part that covers it is not built yet and stands
-in ``signoff/pending``. The figures of DR15 to DR26 come from the first circuit, on its schematic:
+the test or run that covers it. The figures of DR15 to DR26 come from the first circuit, on its schematic:
 its clean-clone CI run of commit b37455e, top_tran's settled period of that run, and estimates of the
 review by hand calculation (the 2.6 % of DR23 and the 0.235 V of DR24).
 
@@ -51,13 +50,14 @@ review by hand calculation (the 2.6 % of DR23 and the 0.235 V of DR24).
      - serious
      - PD and RST_N clear bias_en, the enables and READY asynchronously; release is
        synchronised.
-     - top_tran (PD release under a running clock); the logic bench with a stopped clock is
-       planned
+     - row logic_bench (PD with CLK stopped clears bias_en, the test enables and READY);
+       top_tran (PD release under a running clock)
    * - DR6
      - TSEL's bits synchronised apart open an unselected channel for a cycle.
      - serious
      - A new TSEL is taken after two equal samples, then one cycle with every channel off.
-     - planned: the logic bench
+     - row logic_bench (TSEL 01 to 10 and four more two-bit changes, the bits a fraction of a
+       clock apart)
    * - DR7
      - With VDD up and VDDD at 0 the level shifters hold a random state and can tie VREF to XA.
      - serious
@@ -67,7 +67,7 @@ review by hand calculation (the 2.6 % of DR23 and the 0.235 V of DR24).
      - A model with alpha = E_B/(kT/q) leaves out self-heating, the V-to-I log term and r_e.
      - serious
      - The model takes an effective alpha fitted to a block sweep at each corner.
-     - planned: row model_agreement
+     - row model_agreement at every corner, and the planted fault npn_order_position_slip
    * - DR9
      - A kind analog configuration for the drawn core cannot include locked limits of kind
        models.
@@ -94,7 +94,7 @@ review by hand calculation (the 2.6 % of DR23 and the 0.235 V of DR24).
      - The CI time estimate left out the planted faults and several benches.
      - minor
      - Faults aim at short benches.
-     - CI's own time, in the README (two of the four planted faults exist)
+     - CI's own time, in the README (all four planted faults)
    * - DR14
      - The start-up row times the currents to 1 % of the run's own last value, so a servo stuck
        at the start-up device's tenth of the current passes.
@@ -153,7 +153,8 @@ review by hand calculation (the 2.6 % of DR23 and the 0.235 V of DR24).
      - serious
      - The level-shifted VDDD_OK clears the logic like RST_N, and a low BIAS_OK clears the count
        and READY without a clock.
-     - bench powerup (RST_N high throughout); the logic bench and reset test are planned
+     - bench powerup (RST_N high throughout); rows logic_bench (VDD lost with RST_N high, BIAS_OK
+       falling with CLK stopped) and logic_reset
    * - DR22
      - The vtoi servos and the VCMI and VCMB buffers are feedback amplifiers with no stability
        row, and the VCMI load moves 4.3 times with the input common mode.
