@@ -45,7 +45,7 @@ top: rtl
 test: rtl model gds pytest signoff
 
 pytest:
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -p no:cacheprovider --basetemp=$(BUILD)/pytest tests
 
 # Run the drawn core's sign-off beside the IP's, since CPU time sets CI's length; its log is printed
 # once it ends, and either verdict's exit status fails the target

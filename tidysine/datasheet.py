@@ -1,8 +1,4 @@
-"""Datasheet generator.
-
-Generates doc/datasheet.rst and its plots (doc/datasheet_*.png) from a fresh sign-off run's folder and
-the model's sweep records; `make datasheet` makes those runs first and then calls this module.
-"""
+"""Datasheet generator: writes doc/datasheet.rst and its plots."""
 
 import math
 import re
@@ -293,8 +289,8 @@ tidysine datasheet
 
 tidysine turns a differential triangle at INP and INN into a differential sine of 1.0 V peak at OUTP
 and OUTN, for the resolver and LVDT excitation channel of a position-sensor chip. It is built in IHP
-SG13G2 and runs from 3.0 to 3.6 V over -40 to 125 C. A six-transistor npn13G2 Gilbert network shapes
-the angle, and an identical network held at 90 deg sets the tail current, so the output amplitude is
+SG13G2 and runs from 3.0 to 3.6 V over -40 to 125 C. A six-position Gilbert network of npn13G2 units
+shapes the angle, and an identical network held at 90 deg sets the tail current, so the output amplitude is
 VREF R_L/R_A and follows VREF, while the network's efficiency cancels. E_B = VREF/16 sets the angle
 scale, so a 10 mV/deg input reaches 90 deg of the network at 0.9 V at every temperature.
 
@@ -330,8 +326,8 @@ Power-up, power-down and test
 You can bring up VDD and VDDD in either order. While VDDD is absent the IP holds itself in power-down.
 Once both are up, the logic enables the bias on the third clock edge after RST_N, PD and VDDD_OK are
 all released. The E_B generator then starts, and BIAS_OK rises once both bias currents pass
-90 % of their values and VREF is present. READY rises exactly 1024 clock cycles later (51.2 us at
-20 MHz). The amplitude loop starts only when BIAS_OK rises, so the output shows a short transient
+90 % of their values and VREF is present. READY rises on the 1024th rising clock edge after BIAS_OK
+(51.2 us at 20 MHz), or on the 1025th, because BIAS_OK is not synchronous to CLK. The amplitude loop starts only when BIAS_OK rises, so the output shows a short transient
 before READY and must be used only while READY is high.
 
 PD acts without a clock. It stops every current and takes the output to its power-down level, and it
