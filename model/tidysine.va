@@ -47,10 +47,11 @@ module tidysine(VDD, VSS, VDDD, VREF, INP, INN, OUTP, OUTN, TBUSP, TBUSN,
     parameter real vddd_detect = 0.7;
     parameter real edge_width = 0.01 from (0:inf);
 
-    real vdd, vddd, vref, tk, alpha_t, scale_t, amplitude_t;
-    real angle_in, x, exponent, largest, numerator, denominator, f, f90, sign;
+    real vdd, vddd, vref, temperature_k, temperature_change, alpha_t, scale_t, amplitude_t;
+    real angle_in, x, exponent, largest, numerator, denominator, law, law_at_90, sign;
     real vdd_ok, vddd_ok, enabled, vref_ok, ready_bias, bias_ok, diff;
-    real xl_xr, ru, on0, on1, on2, on3, g;
+    real string_voltage, unit_drop, channel0_closed, channel1_closed, channel2_closed, channel3_closed;
+    real switch_conductance, series_conductance;
     integer n;
 
     analog function real step;
@@ -77,12 +78,13 @@ module tidysine(VDD, VSS, VDDD, VREF, INP, INN, OUTP, OUTN, TBUSP, TBUSN,
         bias_ok = vref_ok * step(ready_bias - bias_ok_level, edge_width);
 
         // Scale with temperature and VREF
-        tk = $temperature;
+        temperature_k = $temperature;
+        temperature_change = temperature_k - tfit - `P_CELSIUS0;
         // Alpha goes as 1/T, with a correction for the r_e and self-heating that the fit takes up
-        alpha_t = alpha * (tfit + `P_CELSIUS0) / tk * (1.0 + tc_alpha * (tk - tfit - `P_CELSIUS0)
-                  + tc2_alpha * (tk - tfit - `P_CELSIUS0) * (tk - tfit - `P_CELSIUS0));
-        scale_t = angle_scale * (1.0 + tc_angle_scale * (tk - tfit - `P_CELSIUS0));
-        amplitude_t = amplitude * (1.0 + tc_amplitude * (tk - tfit - `P_CELSIUS0));
+        alpha_t = alpha * (tfit + `P_CELSIUS0) / temperature_k
+                  * (1.0 + tc_alpha * temperature_change + tc2_alpha * temperature_change * temperature_change);
+        scale_t = angle_scale * (1.0 + tc_angle_scale * temperature_change);
+        amplitude_t = amplitude * (1.0 + tc_amplitude * temperature_change);
 
         // Network angle in radians; E_B = VREF/16 sets the scale, so it goes as 1/VREF
         angle_in = input_deg_per_volt * V(INP, INN);
@@ -102,7 +104,7 @@ module tidysine(VDD, VSS, VDDD, VREF, INP, INN, OUTP, OUTN, TBUSP, TBUSN,
             numerator = numerator + sign * exp(exponent);
             denominator = denominator + exp(exponent);
         end
-        f = numerator / denominator;
+        law = numerator / denominator;
 
         // The Y network at 90 deg, which the amplitude loop holds at VREF/R_A
         largest = 0.0;
@@ -118,10 +120,10 @@ module tidysine(VDD, VSS, VDDD, VREF, INP, INN, OUTP, OUTN, TBUSP, TBUSN,
             numerator = numerator + sign * exp(exponent);
             denominator = denominator + exp(exponent);
         end
-        f90 = numerator / denominator;
+        law_at_90 = numerator / denominator;
 
         // Drive the output, at its power-down level until the bias runs
-        diff = ready_bias * (amplitude_t * vref / vref_nominal * f / f90 + output_offset);
+        diff = ready_bias * (amplitude_t * vref / vref_nominal * law / law_at_90 + output_offset);
         I(OUTP, VSS) <+ (V(OUTP, VSS) - ready_bias * (output_cm + diff / 2)) / output_resistance;
         I(OUTN, VSS) <+ (V(OUTN, VSS) - ready_bias * (output_cm - diff / 2)) / output_resistance;
 
@@ -135,23 +137,34 @@ module tidysine(VDD, VSS, VDDD, VREF, INP, INN, OUTP, OUTN, TBUSP, TBUSN,
         I(VDDD_OK_L, VSS) <+ (V(VDDD_OK_L, VSS) - vddd * vddd_ok) / logic_resistance;
 
         // Close the test channels; VDDD_OK low opens every one
-        on0 = vddd_ok * step(V(TE0, VSS) - vddd / 2, edge_width);
-        on1 = vddd_ok * step(V(TE1, VSS) - vddd / 2, edge_width);
-        on2 = vddd_ok * step(V(TE2, VSS) - vddd / 2, edge_width);
-        on3 = vddd_ok * step(V(TE3, VSS) - vddd / 2, edge_width);
+        channel0_closed = vddd_ok * step(V(TE0, VSS) - vddd / 2, edge_width);
+        channel1_closed = vddd_ok * step(V(TE1, VSS) - vddd / 2, edge_width);
+        channel2_closed = vddd_ok * step(V(TE2, VSS) - vddd / 2, edge_width);
+        channel3_closed = vddd_ok * step(V(TE3, VSS) - vddd / 2, edge_width);
+        switch_conductance = 1.0 / switch_resistance;
+        series_conductance = 1.0 / (switch_resistance + series_resistance);
+
+        // Read the string ends and the drop across R_u
         // XL falls below XR as the angle rises, since the higher positions take the tail
-        xl_xr = -ready_bias * (network_size - 1) * eb * vref / vref_nominal * x / `M_PI;
-        ru = ready_bias * eb * vref / vref_nominal;
-        g = 1.0 / switch_resistance;
-        I(TBUSP, VSS) <+ on0 * g * (V(TBUSP, VSS) - ready_bias * (output_cm + diff / 2))
-                       + on1 * g * (V(TBUSP, VSS) - ready_bias * (vcmb + xl_xr / 2))
-                       + on2 * (V(TBUSP, VSS) - ready_bias * vref) / (switch_resistance + series_resistance)
-                       + on3 * (V(TBUSP, VSS) - ru) / (switch_resistance + series_resistance)
+        string_voltage = -ready_bias * (network_size - 1) * eb * vref / vref_nominal * x / `M_PI;
+        unit_drop = ready_bias * eb * vref / vref_nominal;
+
+        // Drive the test bus
+        // Channel 2 gives TBUSP the VSUM node, which sits at VREF only while the amplitude loop runs, and
+        // TBUSN the VREF pin itself. The two sides differ on purpose.
+        I(TBUSP, VSS) <+ channel0_closed * switch_conductance
+                         * (V(TBUSP, VSS) - ready_bias * (output_cm + diff / 2))
+                       + channel1_closed * switch_conductance
+                         * (V(TBUSP, VSS) - ready_bias * (vcmb + string_voltage / 2))
+                       + channel2_closed * series_conductance * (V(TBUSP, VSS) - ready_bias * vref)
+                       + channel3_closed * series_conductance * (V(TBUSP, VSS) - unit_drop)
                        + off_conductance * V(TBUSP, VSS);
-        I(TBUSN, VSS) <+ on0 * g * (V(TBUSN, VSS) - ready_bias * (output_cm - diff / 2))
-                       + on1 * g * (V(TBUSN, VSS) - ready_bias * (vcmb - xl_xr / 2))
-                       + on2 * (V(TBUSN, VSS) - vref) / (switch_resistance + series_resistance)
-                       + on3 * V(TBUSN, VSS) / (switch_resistance + series_resistance)
+        I(TBUSN, VSS) <+ channel0_closed * switch_conductance
+                         * (V(TBUSN, VSS) - ready_bias * (output_cm - diff / 2))
+                       + channel1_closed * switch_conductance
+                         * (V(TBUSN, VSS) - ready_bias * (vcmb - string_voltage / 2))
+                       + channel2_closed * series_conductance * (V(TBUSN, VSS) - vref)
+                       + channel3_closed * series_conductance * V(TBUSN, VSS)
                        + off_conductance * V(TBUSN, VSS);
 
         // Hold the logic inputs and the supplies with a small load
