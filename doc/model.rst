@@ -1,12 +1,16 @@
 Behavioural model
 =================
 
-``model/tidysine.va`` is a Verilog-A model of ``tidysine_analog`` for OpenVAF. It has the same 17 pins in
-the same order, so a deck can place it where the transistors were, and it carries the records that are
-too long for the transistors (full linearity, long spectra, calibration). ``make model`` compiles it to
+The behavioural model stands in for ``tidysine_analog``, the shaper's analog top. It computes the
+network's triangle-to-sine law from a few fitted parameters and follows VREF and temperature. It also
+drives the test bus and the status pins as the circuit does. You use it for the records that are too
+long for the transistors, such as full linearity, long spectra and calibration.
+
+The model is written in Verilog-A for OpenVAF, in ``model/tidysine.va``. It has the same 17 pins in the
+same order, so you can place it in a deck where the transistors were. ``make model`` compiles it to
 ``build/tidysine.osdi``, which ``[spice] osdi`` in ``signoff/tidysine.toml`` loads into every simulation.
-Outside the sign-off, load it with ``pre_osdi build/tidysine.osdi`` in ``.control``. OSDI instance names
-must begin with N::
+Outside the sign-off, you load it with ``pre_osdi build/tidysine.osdi`` in ``.control``. OSDI instance
+names must begin with N. With the tt fit of the table below, an instance reads::
 
     .model tsm tidysine alpha=2.4641 eb=0.075104 angle_scale=1.00798 amplitude=1.0033 tfit=27
     ndut VDD 0 VDDD VREF INP INN OUTP OUTN TBUSP TBUSN BIAS_EN TE0 TE1 TE2 TE3 BIAS_OK_L VDDD_OK_L tsm
@@ -63,9 +67,38 @@ temperature less ``tfit``.
      - 80 kOhm, 700 kOhm, 20 Ohm
      - pin loads and output resistance a side
 
-BIAS_OK_L rises (VDDD level) once BIAS_EN is high, VDD and VDDD are up and VREF is above
-``vref_detect``, after an RC start-up of ``bias_tau``. VDDD_OK_L follows the supplies, and each TE pin
-closes its test channel. The model has no supply coefficient.
+BIAS_OK_L rises to the VDDD level once BIAS_EN is high, VDD and VDDD are up and VREF is above
+``vref_detect``, after an RC start-up of ``bias_tau``. VDDD_OK_L follows the supplies. The model has no
+supply coefficient.
+
+Each TE pin closes one channel of the test bus, and a low VDDD_OK opens every channel. Channels 2 and 3
+pass through ``series_resistance`` as well as the switch. On channel 2 the two sides differ on purpose.
+TBUSP carries VSUM, which sits at VREF only while the amplitude loop runs, and TBUSN carries the VREF
+pin itself.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Channel
+     - Closed by
+     - TBUSP
+     - TBUSN
+   * - 0
+     - TE0
+     - OUTP
+     - OUTN
+   * - 1
+     - TE1
+     - XL, about ``vcmb``
+     - XR, about ``vcmb``
+   * - 2
+     - TE2
+     - VSUM
+     - VREF
+   * - 3
+     - TE3
+     - the drop across R_u, ``eb`` V(VREF) / 1.2 V
+     - VSS
 
 Fitting at each corner
 ----------------------
@@ -87,8 +120,8 @@ and both whole transfers go through the four-term fit of ``tidysine/fit.py``. Th
 ``agreement_pct`` is the largest difference between the two conformance curves over +-90 deg, in % of
 amplitude, and must not exceed 0.3 %.
 
-The bench writes ``model_params.json`` (parameters, figures, corner and commit) and
-``model_params.inc`` (the ``.model`` line) into its run folder. Run it at one corner with::
+The bench writes ``model_params.json``, with the parameters, figures, corner and commit, and
+``model_params.inc``, with the ``.model`` line, into its run folder. You run it at one corner with::
 
     signoff sim signoff/tidysine.toml model --corner tt --samples 0 --out build/model/tt
 
@@ -98,11 +131,15 @@ table.
 
 .. include:: model/model_fits.rst
 
-The transistor sweep takes 60 to 90 s of one core a corner and the model run under 0.1 s. A dc sweep
-of the analog top was tried first and dropped. Its points settled short of their solutions on the side
-of the point before, so the two directions differed by up to 6.9 % of amplitude (tt at 125 C), and
-the fitted alpha there was 2.62 against 1.95 from the transient sweep. It was also slower, 125 to
-145 s a corner.
+The fits in this table come from one ``make model-fits`` run at commit 5d3683d, which ran two fits at
+a time. Its log gives 69 to 82 s for each transistor sweep and 0.03 to 0.05 s for each model run.
+
+A dc sweep of the analog top was tried first, at commit 73d5ba6, and dropped. Its points settled short
+of their solutions on the side of the point before, so the two directions differed by up to 6.9 % of
+amplitude at tt and 125 C. The alpha fitted there was 2.62, against 1.95 from the transient sweep at
+commit 803a5a7. The dc sweep was also slower, at 125 to 145 s a corner. These figures come from hand
+runs of ``signoff sim signoff/tidysine.toml model --corner ...`` at those two commits, with ``--at
+temp=125`` for the run at 125 C.
 
 Temperature and supply
 ----------------------
@@ -145,9 +182,12 @@ targets outside CI, and each writes its record (JSON) and its table into ``doc/m
    * - ``make model-sweeps``
      - all but the first
 
-Each table names the parameter files it used, with their corner and commit. A figure that misses the
-specification's limit (conformance 1.5 %, amplitude 0.97 to 1.03 V, angle scale error 1.0 %, distortion
--50 dB) is listed in the table.
+Each table begins with a comment that names the command and the make target that wrote it, so you
+remake a table with its target rather than edit it. Each table also names the parameter files it used,
+with their corner and commit. The specification limits conformance to 1.5 %, the amplitude to 0.97 to
+1.03 V, the angle scale error to 1.0 % and the distortion to -50 dB. The conformance and temperature
+tables list under Misses each of the first three figures that misses its limit, and the distortion
+table lists the triangle amplitudes that meet the fourth.
 
 Conformance in 0.05 deg steps
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -169,9 +209,10 @@ Distortion against the triangle's amplitude
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The triangle must reach 90 deg of network angle within about a degree, or the output's peaks are
-flattened or folded over, so the distortion is low only in a narrow band of amplitudes. At +-90 deg
-the model gives the distortion that top_tran measured on the transistors in the clean-clone CI run of
-commit ca27e70 (-63.7, -51.2 and -55.3 dB at tt, slow_cold and fast_hot).
+flattened or folded over, so the distortion is low only in a narrow band of amplitudes. At +-90 deg the
+model comes close to the transistors. The top_tran bench measured -63.7, -51.2 and -55.3 dB at tt,
+slow_cold and fast_hot in the clean-clone CI run of commit ca27e70. The model gives -63.7, -51.2 and
+-55.5 dB in the table below.
 
 .. include:: model/model_distortion.rst
 
@@ -182,8 +223,11 @@ Planted fault
 npn13G2 placement order in ``layout/core.py``, where position 1 belongs. Positions 1 and 2 of both
 networks then get two and six units instead of four and four. The transistors' law conformance stays
 inside its 1.5 % limit, but no alpha makes the law follow the network, so the model row fails.
-``signoff run signoff/tidysine.toml --only faults`` checks it. In that run at commit 10a0fe0 the faulty
-copy gave these figures:
+You check it with ``signoff run signoff/tidysine.toml --only faults``.
+
+The figures below come from that command at commit 10a0fe0. That commit came before 5d3683d, which
+changed how the bench fits the output resistance, so they were made with the earlier bench. The full
+sign-off run that CI starts through ``make test`` runs the fault again with the current bench.
 
 .. list-table::
    :header-rows: 1
