@@ -1,7 +1,4 @@
-tidysine logic bench: tidysine_ctrl in Icarus around the Verilog-A model of the IP
-* Run it with python3 -m tidysine.logic_bench, which puts the sign-off header after this title and
-* the project's path in place of $ROOT. The checks there hold the stimulus times and the meter's
-* 100 us time constant below, so change both together.
+tidysine logic bench
 .include ctrl_cosim.inc
 
 * Place the model where the transistors were
@@ -16,15 +13,20 @@ rte1 TE1 TE1_M 1k
 rte2 TE2 TE2_M 1k
 rte3 TE3 TE3_M 1k
 
+* Keep the stimulus times and the meter's 100 us time constant in step with the checks in
+* tidysine/logic_bench.py, which hold them.
+
 * Supplies: VDDD first, VDD from 5 to 15 us, lost from 330 to 340 us and ramped back by 350 us
 vvddd VDDD 0 pwl(0 0 1u {vddd})
 vvdd VDD 0 pwl(0 0 5u 0 15u {vdd} 330u {vdd} 332u 0 340u 0 350u {vdd})
 
 * Reference
-* Each return of VREF crosses the 0.6 V detector 25 ns from a clock edge, so the edge count
-* after BIAS_OK does not hang on the input bridge's delay.
+* Each return of VREF with the clock running crosses the 0.6 V detector 25 ns from a clock edge,
+* so the edge count after BIAS_OK does not hang on the input bridge's delay. The short drop
+* crosses it at 481 and 482.5 us, both with the clock stopped.
 vrefsrc refsrc 0 pwl(0 0 70.025u 0 71.025u 1.2 197u 1.2 198u 0 205.025u 0 206.025u 1.2
-+ 264u 1.2 265u 0 276.025u 0 277.025u 1.2 333u 1.2 334u 0 355.025u 0 356.025u 1.2)
++ 264u 1.2 265u 0 276.025u 0 277.025u 1.2 333u 1.2 334u 0 355.025u 0 356.025u 1.2
++ 480.5u 1.2 481.5u 0 482u 0 483u 1.2)
 rref refsrc VREF 1k
 
 * Angle of 30 deg at a common mode of 1.5 V
@@ -33,14 +35,16 @@ vinn innsrc 0 1.35
 rinp inpsrc INP 1k
 rinn innsrc INN 1k
 
-* Clock at 20 MHz in five bursts
+* Clock at 20 MHz in six bursts
 * The bursts are pulse sources in series, so the clock stops low between them: from 195 to 200 us
-* (VREF lost), 260 to 265 us (PD), 328 to 336 us (VDD lost) and 408 to 414 us (RST_N).
+* (VREF lost), 260 to 265 us (PD), 328 to 336 us (VDD lost), 408 to 414 us (RST_N) and 480 to
+* 484 us (short drop of VREF).
 vclka clka 0 pulse(0 {vddd} 2u 2n 2n 23n 50n 3860)
 vclkb clkb clka pulse(0 {vddd} 200u 2n 2n 23n 50n 1200)
 vclkc clkc clkb pulse(0 {vddd} 265u 2n 2n 23n 50n 1260)
 vclkd clkd clkc pulse(0 {vddd} 336u 2n 2n 23n 50n 1440)
-vclke clksrc clkd pulse(0 {vddd} 414u 2n 2n 23n 50n 200)
+vclke clke clkd pulse(0 {vddd} 414u 2n 2n 23n 50n 1320)
+vclkf clksrc clke pulse(0 {vddd} 484u 2n 2n 23n 50n 1060)
 rclk clksrc CLK 1k
 
 * Reset: RST_N tied to VDDD, pulled low from 410 to 412 us and from 420 to 421 us
@@ -83,7 +87,7 @@ cload OUTP OUTN 5p
 pre_osdi $ROOT/build/tidysine.osdi
 set wr_singlescale
 save v(clk) v(rst_n) v(pd) v(test) v(tsel1) v(tsel0) v(bias_ok_l) v(vddd_ok_l) v(bias_en) v(te3) v(te2) v(te1) v(te0) v(ready) v(vdd) v(vddd) v(vref) v(outp) v(outn) v(tbusp) v(tbusn)
-tran 1n 424u 0 20n
+tran 1n 537u 0 20n
 wrdata logic_bench.txt v(clk) v(rst_n) v(pd) v(test) v(tsel1) v(tsel0) v(bias_ok_l) v(vddd_ok_l) v(bias_en) v(te3) v(te2) v(te1) v(te0) v(ready) v(vdd) v(vddd) v(vref) v(outp) v(outn) v(tbusp) v(tbusn)
 .endc
 .end

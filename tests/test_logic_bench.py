@@ -169,3 +169,46 @@ def test_short_rows_fail(tmp_path):
 ])
 def test_simulator_faults_are_read_from_the_log(line, fault):
     assert bool(bench.LOG_FAULTS.search(line)) == fault
+
+
+def short_drop_record(edges_after, clock_in_drop=False, ready_kept=False):
+    """BIAS_OK low from 2.5 to 3 us with the clock stopped from 1.4 to 4.5 us, then READY 3 ns
+    after the given clock edge after the restart."""
+    restart = 4.5e-6
+    data = synthetic(restart + (edges_after + 4) * PERIOD, clock_from=0.5e-6)
+    if not clock_in_drop:
+        data["clk"] = np.where((data["time"] >= 1.4e-6) & (data["time"] < restart), 0.0, data["clk"])
+    step_up(data, "bias_ok", 0.525e-6)
+    step_down(data, "bias_ok", 2.5e-6)
+    step_up(data, "bias_ok", 3e-6)
+    step_up(data, "ready", 1e-6)
+    if not ready_kept:
+        step_down(data, "ready", 2.5e-6 + 3e-9)
+    step_up(data, "ready", restart + (edges_after - 1) * PERIOD + 3e-9)
+    return record_of(data)
+
+
+@pytest.fixture
+def short_drop_at(monkeypatch):
+    monkeypatch.setattr(bench, "SHORT_DROP", 2.5e-6)
+
+
+def test_short_drop_with_the_exact_count_passes(short_drop_at):
+    record = short_drop_record(1024)
+    assert "READY low" in bench.ready_cleared_by_short_drop(record)
+    assert "edge 1024" in bench.ready_after_short_drop(record)
+
+
+def test_short_drop_counted_from_a_stale_synchroniser_fails(short_drop_at):
+    with pytest.raises(bench.Miss, match="edge 1022 "):
+        bench.ready_after_short_drop(short_drop_record(1022))
+
+
+def test_short_drop_with_the_clock_running_fails(short_drop_at):
+    with pytest.raises(bench.Miss, match="clock runs"):
+        bench.ready_cleared_by_short_drop(short_drop_record(1024, clock_in_drop=True))
+
+
+def test_short_drop_keeping_ready_fails(short_drop_at):
+    with pytest.raises(bench.Miss, match="ready at"):
+        bench.ready_cleared_by_short_drop(short_drop_record(1024, ready_kept=True))

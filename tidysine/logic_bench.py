@@ -57,6 +57,7 @@ VREF_AFTER_VDD = 355.025 * US
 RST_STOPPED = 410 * US
 RST_RELEASED = 412 * US
 RST_RUNNING = 420.025 * US
+SHORT_DROP = 480.5 * US
 
 
 class Miss(Exception):
@@ -445,6 +446,27 @@ def release_after_rst_n_with_clock(record):
     return release(record, record.first("rst_n", RST_RUNNING))
 
 
+# Short drop of VREF with the clock stopped
+
+def ready_cleared_by_short_drop(record):
+    fall = record.first("bias_ok", SHORT_DROP - PERIOD, rising=False)
+    back = record.first("bias_ok", fall)
+    clock_stopped(record, fall)
+    clock_stopped(record, back)
+    if not record.high("ready", fall - 2e-9):
+        raise Miss("READY was low when BIAS_OK fell")
+    all_low(record, fall + CLEAR_WITHIN, back, ["ready"])
+    return (f"READY low within {CLEAR_WITHIN * 1e9:g} ns of BIAS_OK at {fall / US:.4f} us, "
+            f"BIAS_OK back at {back / US:.4f} us")
+
+
+def ready_after_short_drop(record):
+    """The count restarts from BIAS_OK's return, not from where the synchroniser was left."""
+    back = record.first("bias_ok", record.first("bias_ok", SHORT_DROP - PERIOD, rising=False))
+    clock_stopped(record, back)
+    return ready_count(record, back - PERIOD)
+
+
 # The whole record
 
 def one_channel_at_a_time(record):
@@ -531,6 +553,8 @@ CHECKS = [
     ("release_after_rst_n", release_after_rst_n),
     ("rst_n_clears_with_clock", rst_n_clears_with_clock),
     ("release_after_rst_n_with_clock", release_after_rst_n_with_clock),
+    ("ready_cleared_by_short_drop", ready_cleared_by_short_drop),
+    ("ready_after_short_drop", ready_after_short_drop),
     ("one_channel_at_a_time", one_channel_at_a_time),
     ("only_selected_channel", only_selected_channel),
     ("outputs_never_unknown", outputs_never_unknown),
