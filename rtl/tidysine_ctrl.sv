@@ -43,26 +43,32 @@ module tidysine_ctrl (
         if (!core_reset_n) bias_en <= 1'b0;
         else               bias_en <= 1'b1;
 
-    // Synchronise the inputs
+    // Synchronise TEST and TSEL
     always_ff @(posedge clk or negedge core_reset_n)
         if (!core_reset_n) begin
-            bias_ok_sync <= 2'b00;
-            test_sync    <= 2'b00;
-            tsel_meta    <= 2'b00;
-            tsel_sync    <= 2'b00;
+            test_sync <= 2'b00;
+            tsel_meta <= 2'b00;
+            tsel_sync <= 2'b00;
         end else begin
-            bias_ok_sync <= {bias_ok_sync[0], bias_ok};
-            test_sync    <= {test_sync[0], test};
-            tsel_meta    <= tsel;
-            tsel_sync    <= tsel_meta;
+            test_sync <= {test_sync[0], test};
+            tsel_meta <= tsel;
+            tsel_sync <= tsel_meta;
         end
+
+    // Synchronise BIAS_OK
+    // A low BIAS_OK clears this synchroniser with the count, so a drop shorter than two clocks, or
+    // one with CLK stopped, still restarts the count from zero. Only the first flop can change at
+    // the first clock after the release, and it is the one that takes the asynchronous input.
+    assign count_clear_n = core_reset_n & bias_ok;
+
+    always_ff @(posedge clk or negedge count_clear_n)
+        if (!count_clear_n) bias_ok_sync <= 2'b00;
+        else                bias_ok_sync <= {bias_ok_sync[0], bias_ok};
 
     // Count cycles of bias_ok
     // The synchroniser takes the first two clocks after BIAS_OK, so the count reads 1021 at the
-    // 1024th clock, where READY is set. A low BIAS_OK clears the count and READY without a clock;
-    // both are zero when it is released, so no flop moves then.
-    assign count_clear_n = core_reset_n & bias_ok;
-
+    // 1024th clock, where READY is set. A low BIAS_OK clears the count, READY and the synchroniser
+    // without a clock, so the count and READY hold at the first clock after BIAS_OK returns.
     always_ff @(posedge clk or negedge count_clear_n)
         if (!count_clear_n) begin
             ok_count <= '0;
