@@ -13,6 +13,8 @@ module logic_reset_tb;
     localparam time Half = 25;
     localparam time Cycle = 2 * Half;
     localparam int  RunCycles = 1100;
+    // Outputs the run drives high: bias_en, te[2], te[1] and ready
+    localparam logic [5:0] Driven = 6'b101101;
 
     function automatic string clear_name(input int clear);
         case (clear)
@@ -127,10 +129,17 @@ module logic_reset_tb;
             armed = 1'b0;
             running = 1'b0;
 
+            // Require every driven output to rise
+            // Outputs stuck low are never unknown, so the count alone would pass them; the test
+            // stops here with an error and no figure instead.
+            for (int b = 0; b < 6; b++)
+                if (Driven[b] && !risen[b])
+                    $fatal(1, "case %0d: %s never rose after the release", k, output_name(b));
+            $display("case %0d: bias_en, te[1], te[2] and ready rose after the release", k);
+
+            // Count the unknown outputs
             unknown_outputs += $countones(unknown);
             $display("case %0d: %0d unknown outputs", k, $countones(unknown));
-            if (!(risen[5] && risen[2] && risen[3] && risen[0]))
-                $display("case %0d: bias_en, te[1], te[2] and ready did not all rise", k);
             turn = k + 1;
         end
     end
