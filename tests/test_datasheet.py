@@ -53,3 +53,18 @@ def test_garbled_figure_is_missing(tmp_path, monkeypatch):
                         [datasheet.Characteristic("start-up", "ebgen_start", "startup_us", "us")])
     with pytest.raises(MeasurementError, match="printed no startup_us"):
         datasheet.characteristics_table(run)
+
+
+def test_run_commit_comes_from_the_model_record(tmp_path):
+    record = tmp_path / "spec" / "model" / "tt"
+    record.mkdir(parents=True)
+    (record / "model_params.json").write_text('{"commit": "43ec24d"}')
+    assert datasheet.run_commit(tmp_path) == "43ec24d"
+    (record / "model_params.json").write_text('{"commit": "unknown"}')
+    with pytest.raises(MeasurementError):
+        datasheet.run_commit(tmp_path)
+
+
+def test_missing_model_record_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        datasheet.run_commit(tmp_path)

@@ -2,7 +2,6 @@
 
 import math
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from datetime import datetime, timezone
@@ -57,11 +56,11 @@ CHARACTERISTICS = [
     Characteristic("Peak network V_CE, power-up with VREF late", "powerup", "peak_vce_v", "V",
                    limit="at most 1.6"),
     Characteristic("E_B generator start-up to 1 %", "ebgen_start", "startup_us", "us", limit="at most 20"),
-    Characteristic("Amplitude loop phase margin", "loop_ac", "phase_margin_deg", "deg", 1, limit="at least 55"),
-    Characteristic("E_B generator and buffer phase margin", "ebgen_ac", "phase_margin_deg", "deg", 1,
+    Characteristic("Amplitude loop phase margin", "loop_ac", "phase_margin_deg", "deg", limit="at least 55"),
+    Characteristic("E_B generator and buffer phase margin", "ebgen_ac", "phase_margin_deg", "deg",
                    limit="at least 45"),
-    Characteristic("Output buffer phase margin", "outbuf_ac", "phase_margin_deg", "deg", 1, limit="at least 45"),
-    Characteristic("V-to-I servo phase margin", "vtoi_ac", "phase_margin_deg", "deg", 1, limit="at least 45"),
+    Characteristic("Output buffer phase margin", "outbuf_ac", "phase_margin_deg", "deg", limit="at least 45"),
+    Characteristic("V-to-I servo phase margin", "vtoi_ac", "phase_margin_deg", "deg", limit="at least 45"),
     Characteristic("Model against the transistors, conformance curve", "model", "agreement_pct", "%",
                    limit="at most 0.3"),
 ]
@@ -113,7 +112,22 @@ def characteristics_table(run):
 
 
 def number(value, digits):
-    return f"{value:.{digits}g}" if abs(value) >= 1e-3 or value == 0 else f"{value:.2e}"
+    if value != 0 and abs(value) < 1e-3:
+        return f"{value:.2e}"
+    return f"{value:.{max(digits, len(str(int(abs(value)))))}g}"
+
+
+def wrap(text, width=100):
+    """Fill the plain paragraphs of the text; tables, directives and headings stay as they are."""
+    import textwrap
+
+    blocks = []
+    for block in text.split("\n\n"):
+        lines = block.split("\n")
+        plain = all(line and line[0] not in " =.-*" for line in lines) and not (
+            len(lines) == 2 and set(lines[1]) <= set("=-"))
+        blocks.append(textwrap.fill(" ".join(lines), width, break_on_hyphens=False) if plain else block)
+    return "\n\n".join(blocks)
 
 
 def transfer_records(run):
@@ -182,14 +196,17 @@ def plot_startup(records, path):
     plt.close(figure)
 
 
-def git_state():
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", "cells", "benches",
-                             "model", "rtl", "layout", "tidysine", "signoff", "flow"],
-                            cwd=ROOT, capture_output=True, text=True)
-    if commit.returncode != 0:
-        raise MeasurementError("git cannot name the commit")
-    return commit.stdout.strip(), bool(status.stdout.strip())
+def run_commit(run):
+    """The commit that the sign-off run simulated, as its model bench recorded it."""
+    import json
+
+    path = Path(run) / "spec" / "model" / "tt" / "model_params.json"
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such record")
+    commit = json.loads(path.read_text()).get("commit")
+    if not commit or commit == "unknown":
+        raise MeasurementError(f"{path} names no commit")
+    return commit
 
 
 PINS = [
@@ -253,9 +270,8 @@ def characteristics_rst(rows):
 def write_datasheet(run, sweeps, output):
     """Write doc/datasheet.rst and its plots; run is the sign-off run's folder, sweeps the model's records."""
     run, sweeps, output = Path(run), Path(sweeps), Path(output)
-    commit, dirty = git_state()
     made = datetime.now(timezone.utc).strftime("%Y-%m-%d")
-    state = f"commit {commit}" + (" with uncommitted changes" if dirty else "")
+    state = f"commit {run_commit(run)}"
 
     # Read the sign-off run
     print(f"datasheet: reading the sign-off run in {run}")
@@ -276,7 +292,7 @@ def write_datasheet(run, sweeps, output):
         characteristics=characteristics_rst(rows),
         channels=rst_table(("TSEL", "TBUSP and TBUSN carry", "Series resistance"), CHANNELS),
         sweeps=sweep_text)
-    (output / "datasheet.rst").write_text(text)
+    (output / "datasheet.rst").write_text(wrap(text))
     print(f"datasheet: wrote {output / 'datasheet.rst'}")
 
 
@@ -448,8 +464,7 @@ Harmonic distortion of the output for a 10 kHz triangle against the triangle's p
 the network's 90 deg. For -50 dB at all three corners {window} (the sweep's grid is {step} deg), so
 the triangle's amplitude must be set to 0.9 V peak differential with little tolerance.
 
-.. image:: datasheet_distortion.png
-"""
+.. image:: datasheet_distortion.png"""
 
 
 def main(argv=None):
