@@ -131,8 +131,9 @@ table.
 
 .. include:: model/model_fits.rst
 
-The fits in this table come from one ``make model-fits`` run at commit 5d3683d, which ran two fits at
-a time. Its log gives 69 to 82 s for each transistor sweep and 0.03 to 0.05 s for each model run.
+The fits in this table come from the ``make model-fits`` run of ``make datasheet`` at commit
+43ec24d, which ran two fits at a time. Its logs give 63 to 94 s for each transistor sweep and 0.03
+to 0.06 s for each model run.
 
 A dc sweep of the analog top was tried first, at commit 73d5ba6, and dropped. Its points settled short
 of their solutions on the side of the point before, so the two directions differed by up to 6.9 % of

@@ -28,14 +28,20 @@ stage whose transconductance is 1/R_deg alone, with R_deg made of the string's o
 The X and Y networks, their strings, string sources, Y end sinks and tails form the `core`, which
 is drawn by `layout/core.py` and simulated from its extraction in every bench.
 
+A Verilog-A model of the whole IP (`model/tidysine.va`, equation A.9 of the reference paper for six
+positions) is fitted at each corner to a sweep of the transistors and carries the long sweeps. The
+1.2 V control logic has a self-checking testbench around the model, a reset test in Icarus, and a
+run through the kit's stock OpenROAD flow. `doc/datasheet.rst` is the datasheet for an integrator.
+
 ## Results
 
-Every figure below was printed by the clean-clone CI run of commit ca27e70 (`.ci/run` in a fresh
-clone with an empty HOME, 23.9 minutes on 8 cores), unless the row names another run. Run A is its
-`signoff run signoff/tidysine.toml`, with the core simulated from its extracted layout and every
-other block from its transistor schematic. Run B is its `signoff run signoff/core.toml`, which
-draws, checks and extracts the core and simulates its own row. "Open" means the row is listed in
-`signoff/pending` with its reason.
+Run A is the sign-off run `signoff run signoff/tidysine.toml --only spec` that `make datasheet`
+made at commit 43ec24d, with the core simulated from its extracted layout and every other block from
+its transistor schematic; the datasheet is made from the same run. Every row that run A shares with
+the clean-clone CI run of commit ca27e70, before the model, the logic's benches and the flow were
+added, printed the same figure in both. Run B is `signoff run signoff/core.toml` in the clean-clone
+CI run named under "Continuous integration" below, which draws, checks and extracts the core and
+simulates its own row. "Open" means the row is listed in `signoff/pending` with its reason.
 
 | Row | Limit | tt | slow_cold | fast_hot | Source | Status |
 |---|---|---|---|---|---|---|
@@ -49,7 +55,7 @@ draws, checks and extracts the core and simulates its own row. "Open" means the 
 | Power at 3.3 V, 27 C | at most 11 mW | 4.65 mW | | | extracted core, run A | met |
 | Whole circuit from power-up, settled period (function_typical, function) | at most 1.5 % | 1.01 % | 1.01 % | 1.18 % | extracted core, run A | met |
 | Amplitude loop phase margin, worse of normal and test mode | at least 55 deg | 85.5 deg | 87.2 deg | 83.1 deg | extracted core, run A | met |
-| E_B generator and buffer phase margin, worst loop and mode | at least 45 deg | 69.4 deg | 69.0 deg | 69.9 deg | extracted core, run A | met |
+| E_B generator and buffer phase margin, worst loop and mode | at least 45 deg | 69.4 deg | 69.0 deg | 69.9 deg | schematic, run A | met |
 | Output buffer phase margin, differential mode | at least 45 deg | 83.3 deg | 91.8 deg | 74.2 deg | schematic, run A | met |
 | E_B generator start-up to 1 % of its targets | at most 20 us | 10.2 us | 11.1 us | 10.2 us | schematic, run A | met |
 | Angle scale error (project row) | at most 1.0 % | 0.239 % | 0.897 % | 0.640 % | extracted core, run A | met |
@@ -59,8 +65,12 @@ draws, checks and extracts the core and simulates its own row. "Open" means the 
 | Power-up: BIAS_OK rises once VREF is applied (project row) | 1 | 1 | 1 | 1 | extracted core, run A | met |
 | Power-up: peak network V_CE (project row) | at most 1.6 V | 1.38 V | 1.45 V | 1.31 V | extracted core, run A | met |
 | V-to-I servo phase margin, +-180 deg, input common mode 1.0 and 2.0 V (project row) | at least 45 deg | 71.2 deg | 72.6 deg | 70.7 deg | extracted core, run A | met |
-| Model against the transistors | at most 0.3 % | | | | model | open: not built |
-| Logic bench, reset test, routing and slack | 0 failures, 0 unknowns, 0 violations, slack at least 0 ns | | | | | open: not built |
+| Model against the transistors, conformance curve over +-90 deg | at most 0.3 % | 0.0010 % | 0.00089 % | 0.0119 % | model against extracted core, run A | met |
+| Logic testbench, failed checks (40 checks) | 0 | 0 | | | RTL and model, run A | met |
+| Logic outputs unknown after each clear, Icarus | 0 | 0 | | | RTL, run A | met |
+| Router violations of the logic's OpenROAD flow | 0 | 0 | | | flow, run A | met |
+| Worst setup or hold slack, slow Liberty corner, 5 % derate | at least 0 ns | 0.276 ns | | | flow, run A | met |
+| Worst setup or hold slack, fast Liberty corner, 5 % derate | at least 0 ns | 0.116 ns | | | flow, run A | met |
 
 The peak V_CE at fast_hot comes from VREF falling to 0 after the fitted period: the tails lose
 their drain voltage with VCMB while the fold replicas keep their current. The three attempts to
@@ -82,7 +92,7 @@ Run A printed these operating figures from top_tran:
 | Settled I_E | 148 uA | 91 uA | 305 uA |
 | Peak I_E from power-up | 217 uA | 258 uA | 305 uA |
 | Peak network V_CE before BIAS_OK | 1.04 V | 1.10 V | 1.04 V |
-| READY after power-up | 92.8 us | 93.4 us | 92.6 us |
+| READY after power-up | 92.7 us | 93.3 us | 92.5 us |
 
 Aims that are not rows of the specification:
 
@@ -91,7 +101,7 @@ Aims that are not rows of the specification:
 | Angle scale error at most 0.5 % at every corner and at 3.0 and 3.6 V | 0.239 % at tt; 0.897 % at slow_cold and 0.640 % at fast_hot, missed. The rest follows the network's E_B/V_T at the temperature extremes (design notes) |
 | Harmonic distortion at most -55 dB | -63.7 dB at tt and -55.3 dB at fast_hot; -51.2 dB at slow_cold, missed with the angle scale |
 | CI at most 25 minutes on 8 cores | 23.9 minutes (152 CPU minutes) for the clean-clone run of commit ca27e70 and 23.7 minutes for commit 3db6341, but 25.4 minutes (158 CPU minutes) for commit 1aa2b42 with the same figures, so the margin is too thin to call it met |
-| top_tran at most 5 minutes | 12 minutes at tt and 15 minutes at slow_cold in the same run, missed |
+| top_tran at most 5 minutes | 693 s at tt and 857 s at slow_cold in run A, missed |
 
 The crossings of the specification's ranges (slow_cold at 3.6 V, fast_hot at 3.0 V, MOS against
 passives at both ends of the temperature range, input common modes of 1.0 and 2.0 V) are run
@@ -101,8 +111,9 @@ figures.
 ## Use
 
 You need the IHP SG13G2 kit in the folder named by `PDK_ROOT`, ngspice 45 with its XSPICE
-`d_cosim` and Icarus Verilog 13, KLayout with the kit's PCells, Python 3 with numpy, scipy and
-gdstk, and the project's sign-off command `signoff`. `signoff` is a tool this project needs and
+`d_cosim` and Icarus Verilog 13, OpenVAF for the model, KLayout with the kit's PCells,
+OpenROAD-flow-scripts in the folder named by `FLOW_HOME` with its OpenROAD and Yosys, Python 3 with
+numpy, scipy, matplotlib and gdstk, and the project's sign-off command `signoff`. `signoff` is a tool this project needs and
 does not contain: it runs the benches over the corners and mismatch, checks the drawn core's DRC
 and LVS, and holds each figure to the specification. Only a run whose last line is `SIGNOFF PASS`
 is signed off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
@@ -119,7 +130,11 @@ core; `.ci/run` calls this):
     make test
 
 `make top CORNER=slow_cold` runs another corner, `make gds` draws the core into
-`build/gds/core.gds`, and `make crossings` reruns the crossing runs. The benches are plain ngspice
+`build/gds/core.gds`, and `make crossings` reruns the crossing runs. `make model` compiles the
+model, `make model-fits model-sweeps` fits it at the corners and reruns its long sweeps into
+`doc/model/` (described in `doc/model.rst`), `make flow` takes the logic through OpenROAD, and
+`make datasheet` remakes `doc/datasheet.rst` and its plots from a fresh sign-off run and fresh fits
+(about 27 minutes on 8 cores). The benches are plain ngspice
 decks in `benches/` and can be run one at a time with
 `signoff sim signoff/tidysine.toml BENCH --corner tt`.
 
@@ -130,27 +145,32 @@ decks in `benches/` and can be run one at a time with
 | `cells/` | one block a file, SPICE subcircuits; `tidysine_analog.spice` wires them |
 | `layout/` | the core's gdstk script, its PCell helper and the layout picture's script |
 | `rtl/tidysine_ctrl.sv` | the control logic, run in ngspice through `d_cosim` |
-| `benches/` | ngspice decks of the sign-off benches |
-| `tidysine/` | the four-term fit and the benches' post-processors |
+| `model/tidysine.va` | the Verilog-A model of the IP, for OpenVAF |
+| `flow/` | the logic's OpenROAD-flow-scripts configuration, constraints and run script |
+| `benches/` | ngspice decks of the sign-off benches, and the logic's reset testbench |
+| `tidysine/` | the four-term fit, the benches' post-processors, the model's fit and sweeps, the logic bench's checks and the datasheet generator |
 | `tests/` | tests of the measurement code, and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations, the locked limits and the open items |
 | `crossings/` | the corners of the crossing runs, outside CI, and the script that tables their logs |
-| `doc/` | the design review, the design notes, the crossing runs and the layout picture |
+| `doc/` | the datasheet, the model, the design review, the design notes, the crossing runs and the plots |
 
 ## Bench run times
 
-Wall-clock time of each bench in run A, with up to eight ngspice runs and the core's sign-off
-sharing the 8 cores. Both sign-off configurations ended as the tables above say:
-`signoff/tidysine.toml` in SIGNOFF OPEN with every failure listed in `signoff/pending`, and
-`signoff/core.toml` in SIGNOFF PASS.
+Wall-clock time of each bench in run A, with up to eight runs sharing the 8 cores. The model's time
+is its transistor sweep and fit, and the flow's is the whole OpenROAD run on two threads.
 
 | Bench | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| top_tran | 722 s | 911 s | 727 s |
-| loop_ac | 360 s | 404 s | 351 s |
-| powerup | 261 s | 263 s | 333 s |
-| vtoi_ac | 163 s | 171 s | 119 s |
-| conformance (its 30 mismatch samples at tt took 84 to 144 s each) | 132 s | 129 s | 137 s |
-| ebgen_ac | 96 s | 112 s | 96 s |
-| ebgen_start | 83 s | 63 s | 76 s |
-| testbus | 81 s | 84 s | 71 s |
+| top_tran | 693 s | 857 s | 708 s |
+| loop_ac | 345 s | 383 s | 340 s |
+| powerup | 246 s | 236 s | 322 s |
+| vtoi_ac | 160 s | 152 s | 119 s |
+| conformance (its 30 mismatch samples at tt took 71 to 97 s each) | 88 s | 93 s | 93 s |
+| ebgen_ac | 97 s | 109 s | 92 s |
+| model | 75 s | 93 s | 92 s |
+| ebgen_start | 79 s | 60 s | 73 s |
+| testbus | 71 s | 75 s | 64 s |
+| outbuf_ac | 1 s | 1 s | 1 s |
+| flow (no corners) | 149 s | | |
+| logic_bench (no corners) | 30 s | | |
+| logic_reset (no corners) | 1 s | | |
