@@ -21,27 +21,43 @@ def sweep_times(time, angle_volts):
     return time[start], time[turn]
 
 
-def sweep_average(time, angle_volts, vout):
-    """The transfer curve on a 1 deg grid, the mean of the up and the down sweep, and their difference.
+def sweep_means(sweep, angle_volts, columns, step_deg=STEP_DEG):
+    """The mean of the up and the down sweep on a grid for each column, and the largest difference of each.
 
     The bench holds the lowest angle, sweeps up and comes back down; averaging the two directions cancels the
-    path's delay to first order.
+    path's delay to first order. The sweep variable (time, or a dc sweep source) must rise at every point,
+    and the hold before the up sweep is left out.
     """
-    angle = np.asarray(angle_volts) / VOLTS_PER_DEG
-    start, turn = sweep_times(time, angle_volts)
-    up = (time >= start) & (time <= turn)
-    down = time >= turn
-    if up.sum() < 50 or down.sum() < 50:
+    sweep = np.asarray(sweep, float)
+    angle = np.asarray(angle_volts, float) / VOLTS_PER_DEG
+    if np.any(np.diff(sweep) <= 0):
+        raise MeasurementError("the sweep variable does not rise at every point")
+    turn = int(np.argmax(angle))
+    start = int(np.nonzero(angle[:turn + 1] <= angle[:turn + 1].min())[0][-1])
+    up, down = slice(start, turn + 1), slice(turn, len(angle))
+    if turn + 1 - start < 50 or len(angle) - turn < 50:
         raise MeasurementError("the record does not hold both sweeps")
+    if np.any(np.diff(angle[up]) <= 0) or np.any(np.diff(angle[down]) >= 0):
+        raise MeasurementError("the angle does not rise to the turn and fall after it")
     low = max(angle[up].min(), angle[down].min())
     high = min(angle[up].max(), angle[down].max())
     if low > -99.5 or high < 99.5:
         raise MeasurementError(f"the sweeps cover {low:.1f} to {high:.1f} deg, not -100 to +100")
-    grid = np.arange(-100.0, 100.0 + STEP_DEG / 2, STEP_DEG)
-    rising = np.interp(grid, angle[up], vout[up])
-    order = np.argsort(angle[down])
-    falling = np.interp(grid, angle[down][order], vout[down][order])
-    return grid, (rising + falling) / 2, rising - falling
+    grid = np.arange(-100.0, 100.0 + step_deg / 2, step_deg)
+    means, differences = [], []
+    for values in columns:
+        values = np.asarray(values, float)
+        rising = np.interp(grid, angle[up], values[up])
+        falling = np.interp(grid, angle[down][::-1], values[down][::-1])
+        means.append((rising + falling) / 2)
+        differences.append(rising - falling)
+    return grid, means, differences
+
+
+def sweep_average(time, angle_volts, vout):
+    """The transfer curve on a 1 deg grid, the mean of the up and the down sweep, and their difference."""
+    grid, (curve,), (difference,) = sweep_means(time, angle_volts, [vout])
+    return grid, curve, difference
 
 
 def headroom(record):

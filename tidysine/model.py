@@ -13,6 +13,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
+from .conformance import sweep_means
 from .fit import MeasurementError, fit_sine, read_columns
 from .fit import model as sine
 
@@ -152,38 +153,6 @@ def agreement(angle_deg, transistors, model):
 
 # Records
 
-def up_and_down(sweep, angle_volts, columns, step_deg=GRID_STEP_DEG):
-    """The mean of the up and the down sweep on a grid, for each column, and the largest difference.
-
-    The sweep variable (time, or a dc sweep source) must rise at every point. A hold at the lowest angle
-    before the up sweep is left out.
-    """
-    sweep = np.asarray(sweep, float)
-    angle = np.asarray(angle_volts, float) * DEG_PER_VOLT
-    if np.any(np.diff(sweep) <= 0):
-        raise MeasurementError("the sweep variable does not rise at every point")
-    turn = int(np.argmax(angle))
-    start = int(np.nonzero(angle[:turn + 1] <= angle[:turn + 1].min())[0][-1])
-    up, down = slice(start, turn + 1), slice(turn, len(angle))
-    if turn + 1 - start < 50 or len(angle) - turn < 50:
-        raise MeasurementError("the record does not hold both sweeps")
-    if np.any(np.diff(angle[up]) <= 0) or np.any(np.diff(angle[down]) >= 0):
-        raise MeasurementError("the angle does not rise to the turn and fall after it")
-    low = max(angle[up].min(), angle[down].min())
-    high = min(angle[up].max(), angle[down].max())
-    if low > -99.5 or high < 99.5:
-        raise MeasurementError(f"the sweeps cover {low:.1f} to {high:.1f} deg, not -100 to +100")
-    grid = np.arange(-100.0, 100.0 + step_deg / 2, step_deg)
-    means, differences = [], []
-    for values in columns:
-        values = np.asarray(values, float)
-        rising = np.interp(grid, angle[up], values[up])
-        falling = np.interp(grid, angle[down][::-1], values[down][::-1])
-        means.append((rising + falling) / 2)
-        differences.append(float(np.max(np.abs(rising - falling))))
-    return grid, means, differences
-
-
 def source_load(pin, source, source_ohms=1e3):
     """The load that divides the source down to the pin through the bench's 1 kOhm."""
     pin, source = np.broadcast_arrays(np.asarray(pin, float), np.asarray(source, float))
@@ -209,8 +178,9 @@ def read_record(path, names, least=LEAST_POINTS):
 def measure(top_path, law_path=None, temperature_c=27.0):
     """Figures of the transistor record, and with the model's record, their agreement."""
     top = read_record(top_path, TOP_COLUMNS)
-    grid, (pins, vref, vout, fold, string, ru), differences = up_and_down(
-        top["time"], top["angle"], [top[name] for name in ("pins", "vref", "vout", "fold", "string", "ru")])
+    grid, (pins, vref, vout, fold, string, ru), differences = sweep_means(
+        top["time"], top["angle"], [top[name] for name in ("pins", "vref", "vout", "fold", "string", "ru")],
+        GRID_STEP_DEG)
     parameters = fit_blocks(DEG_PER_VOLT * pins, vref, fold, string, temperature_c)
 
     # Match the model's pin loads to the circuit's, as the bench drives both through 1 kOhm and loads
@@ -226,11 +196,11 @@ def measure(top_path, law_path=None, temperature_c=27.0):
         "block_fit_error_pct": float(100 * np.max(np.abs(fold_model - fold)) / parameters.amplitude),
         "eb_ru_v": float(np.mean(ru * VREF_NOMINAL / vref)),
         "transfer_amplitude_v": float(np.interp(90.0, grid, vout)),
-        "sweep_difference_pct": float(100 * differences[2] / parameters.amplitude),
+        "sweep_difference_pct": float(100 * np.max(np.abs(differences[2])) / parameters.amplitude),
     }
     if law_path is not None:
         law = read_record(law_path, LAW_COLUMNS)
-        law_grid, (law_vout,), _ = up_and_down(law["sweep"], law["angle"], [law["vout"]])
+        law_grid, (law_vout,), _ = sweep_means(law["sweep"], law["angle"], [law["vout"]], GRID_STEP_DEG)
         if not np.allclose(law_grid, grid):
             raise MeasurementError("the model's sweep does not match the transistors'")
         results |= agreement(grid, vout, law_vout)
@@ -279,7 +249,7 @@ def write_spiceinit(folder, kit=True):
 
     The kit is named here rather than taken from PDK, which may name another kit in the shell.
     """
-    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    models = Path(environment("PDK_ROOT")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
     names = ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi") if kit else ()
     osdi = [models / name for name in names] + [OSDI]
     missing = [str(path) for path in osdi if not path.is_file()]
