@@ -226,9 +226,10 @@ networks then get two and six units instead of four and four. The transistors' l
 inside its 1.5 % limit, but no alpha makes the law follow the network, so the model row fails.
 You check it with ``signoff run signoff/tidysine.toml --only faults``.
 
-The figures below come from that command at commit 10a0fe0. That commit came before 5d3683d, which
-changed how the bench fits the output resistance, so they were made with the earlier bench. The full
-sign-off run that CI starts through ``make test`` runs the fault again with the current bench.
+The figures below come from the fault's run in the clean-clone CI run of commit 60b18a1
+(``.ci/run``, which runs ``signoff run signoff/tidysine.toml`` through ``make test``). The same
+figures, to three digits, came from ``--only faults`` at commit 10a0fe0 with the bench as it was
+before its output resistance was fitted.
 
 .. list-table::
    :header-rows: 1

@@ -100,13 +100,24 @@ Aims that are not rows of the specification:
 |---|---|
 | Angle scale error at most 0.5 % at every corner and at 3.0 and 3.6 V | 0.239 % at tt; 0.897 % at slow_cold and 0.640 % at fast_hot, missed. The rest follows the network's E_B/V_T at the temperature extremes (design notes) |
 | Harmonic distortion at most -55 dB | -63.7 dB at tt and -55.3 dB at fast_hot; -51.2 dB at slow_cold, missed with the angle scale |
-| CI at most 25 minutes on 8 cores | 23.9 minutes (152 CPU minutes) for the clean-clone run of commit ca27e70 and 23.7 minutes for commit 3db6341, but 25.4 minutes (158 CPU minutes) for commit 1aa2b42 with the same figures, so the margin is too thin to call it met |
+| CI at most 25 minutes on 8 cores | 23.3 minutes (145 CPU minutes) for the clean-clone run of commit 60b18a1 with the model, the logic's benches, the flow and four faults. Three earlier runs with fewer parts spread from 23.7 to 25.4 minutes with the same figures, so one run does not show the aim reliably met |
 | top_tran at most 5 minutes | 693 s at tt and 857 s at slow_cold in run A, missed |
 
 The crossings of the specification's ranges (slow_cold at 3.6 V, fast_hot at 3.0 V, MOS against
 passives at both ends of the temperature range, input common modes of 1.0 and 2.0 V) are run
 outside CI by `make crossings`, 56 runs in all; `doc/crossings.rst` lists each run with its
 figures.
+
+## Continuous integration
+
+`.ci/run` on a clean clone of commit 60b18a1 with an empty HOME passed in 23.3 minutes on 8 cores
+(145 CPU minutes), against the specification's 30. Its `signoff run signoff/tidysine.toml` printed
+every row figure of run A (the model's agreement equal to four digits) and ended in SIGNOFF OPEN,
+24 of 25 rows met and peak_vce listed in `signoff/pending`. Its three planted faults were each
+caught: the npn order slip by model_agreement (0.517, 0.678 and 1.221 % at tt, slow_cold and
+fast_hot), READY kept without a clock by logic_bench (3 failed checks), and the E_B generator's
+servo on its start node by ebgen_startup. Its `signoff run signoff/core.toml` (run B) ended in
+SIGNOFF PASS, with the layout fault caught by LVS.
 
 ## Use
 
