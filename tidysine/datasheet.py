@@ -267,7 +267,10 @@ def characteristics_rst(rows):
     return rst_table(("Characteristic", "Min", "Typ", "Max", "Unit", "Limit", "Source"), table)
 
 
-def write_datasheet(run, sweeps, output):
+MADE_BY = "``signoff run signoff/tidysine.toml --only spec`` in ``make datasheet``"
+
+
+def write_datasheet(run, sweeps, output, made_by=MADE_BY):
     """Write doc/datasheet.rst and its plots; run is the sign-off run's folder, sweeps the model's records."""
     run, sweeps, output = Path(run), Path(sweeps), Path(output)
     made = datetime.now(timezone.utc).strftime("%Y-%m-%d")
@@ -286,7 +289,7 @@ def write_datasheet(run, sweeps, output):
 
     # Write the text
     text = DATASHEET.format(
-        state=state, made=made,
+        state=state, made=made, made_by=made_by,
         pins=rst_table(("Pin", "Direction", "Level", "Function"), PINS),
         conditions=rst_table(("Condition", "Min", "Typ", "Max", "Unit"), CONDITIONS),
         characteristics=characteristics_rst(rows),
@@ -310,8 +313,8 @@ shapes the angle, and an identical network held at 90 deg sets the tail current,
 VREF R_L/R_A and follows VREF, while the network's efficiency cancels. E_B = VREF/16 sets the angle
 scale, so a 10 mV/deg input reaches 90 deg of the network at 0.9 V at every temperature.
 
-Every figure below comes from one sign-off run (``signoff run signoff/tidysine.toml --only spec``) of
-{state}, made by ``make datasheet`` on {made}, at the three corners of the specification: tt (typical
+The characteristics and the transfer and start-up curves come from one sign-off run of {state},
+{made_by}, read on {made}, at the three corners of the specification: tt (typical
 process, 3.3 V, 27 C), slow_cold (slow MOS, worst-case passives and HBT, 3.0 V, -40 C) and fast_hot
 (fast MOS, best-case passives and HBT, 3.6 V, 125 C). Typical is tt, and min and max are taken over
 the three corners. "Extracted core" means the network core was simulated from its drawn and extracted
@@ -350,7 +353,9 @@ PD acts without a clock. It stops every current and takes the output to its powe
 clears READY at once. A loss of VREF drops BIAS_OK and READY without a clock.
 
 With TEST high and READY high, TSEL selects one channel onto the test bus. A new TSEL is taken after
-two equal samples and one clock cycle with every channel open.
+two equal samples and one clock cycle with every channel off. PD, RST_N and a missing VDDD turn every
+channel off at once. If READY falls while CLK is stopped, the selected channel stays on until the next
+clock edge.
 
 {channels}
 
@@ -469,8 +474,8 @@ the triangle's amplitude must be set to 0.9 V peak differential with little tole
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 3:
-        print("usage: python3 -m tidysine.datasheet SIGNOFF_RUN MODEL_SWEEPS OUTPUT", file=sys.stderr)
+    if len(argv) not in (3, 4):
+        print("usage: python3 -m tidysine.datasheet SIGNOFF_RUN MODEL_SWEEPS OUTPUT [MADE_BY]", file=sys.stderr)
         return 2
     import matplotlib
 

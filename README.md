@@ -37,7 +37,9 @@ run through the kit's stock OpenROAD flow. `doc/datasheet.rst` is the datasheet 
 
 Run A is the sign-off run `signoff run signoff/tidysine.toml --only spec` that `make datasheet`
 made at commit 43ec24d, with the core simulated from its extracted layout and every other block from
-its transistor schematic; the datasheet is made from the same run. Every row that run A shares with
+its transistor schematic. The committed datasheet was remade by its generator from the sign-off run
+of the clean-clone CI run of commit 60b18a1 below, which printed the same figures, and its model
+curves come from the fits that `make datasheet` made at commit 43ec24d. Every row that run A shares with
 the clean-clone CI run of commit ca27e70, before the model, the logic's benches and the flow were
 added, printed the same figure in both. Run B is `signoff run signoff/core.toml` in the clean-clone
 CI run named under "Continuous integration" below, which draws, checks and extracts the core and
