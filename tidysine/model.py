@@ -284,7 +284,9 @@ def run_ngspice(folder, deck, record):
 def law_deck(folder, header, parameters):
     folder = Path(folder)
     (folder / "model_params.inc").write_text(parameters.model_line() + "\n")
-    lines = (BENCHES / "model_law.sp").read_text().splitlines()
+    testbench = f".include '{BENCHES / 'model_testbench.inc'}'"
+    lines = [testbench if line.strip() == ".include model_testbench.inc" else line
+             for line in (BENCHES / "model_law.sp").read_text().splitlines()]
     deck = [lines[0]] + corner_lines(header) + lines[1:]
     (folder / "model_law.sp").write_text("\n".join(deck) + "\n")
     return folder / "model_law.sp"

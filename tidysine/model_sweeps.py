@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from .fit import MeasurementError, fit_sine, read_columns, zero_crossing_deg
-from .model import ROOT, Parameters, conformance_curve, run_ngspice, write_spiceinit
+from .model import BENCHES, ROOT, Parameters, conformance_curve, run_ngspice, write_spiceinit
 from .toptran import thd_db
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
@@ -30,41 +30,14 @@ THD_MAX_DB = -50.0
 MAKE_TARGETS = {"fits": "model-fit-table", "conformance": "model-conformance", "temperature": "model-temperature",
                 "distortion": "model-distortion", "coefficients": "model-coefficients"}
 
+TESTBENCH = BENCHES / "model_testbench.inc"
+
 DECK_HEAD = """tidysine model sweep: {title}
 .temp {temp}
 .param vdd={vdd}
 .param vddd={vddd}
-.param vcm_in=1.5
 {model_line}
-
-* Supplies and the bandgap, as in the analog top's testbench
-vvdd VDD 0 {{vdd}}
-vvddd VDDD 0 {{vddd}}
-vrefsrc refsrc 0 1.2
-rref refsrc VREF 1k
-vcm cm 0 {{vcm_in}}
-
-* Angle through the driver's 1 kOhm a line
-einp inpsrc 0 vol='v(cm) + v(angle)/2'
-einn innsrc 0 vol='v(cm) - v(angle)/2'
-rinp inpsrc INP 1k
-rinn innsrc INN 1k
-
-* Logic levels, bias enabled
-venable ensrc 0 {{vddd}}
-renable ensrc BIAS_EN 1k
-rte0 TE0 0 1k
-rte1 TE1 0 1k
-rte2 TE2 0 1k
-rte3 TE3 0 1k
-
-ndut VDD 0 VDDD VREF INP INN OUTP OUTN TBUSP TBUSN BIAS_EN TE0 TE1 TE2 TE3 BIAS_OK_L VDDD_OK_L tsm
-
-* Output load and test-bus meter
-rload OUTP OUTN 10k
-cload OUTP OUTN 5p
-rmeterp TBUSP 0 10meg
-rmetern TBUSN 0 10meg
+.include '{testbench}'
 """
 
 DC_TAIL = """vangle angle 0 0
@@ -115,7 +88,7 @@ def run_dc(folder, name, parameters, temp, vdd, step_deg, extra=None):
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
     deck.write_text(DECK_HEAD.format(title=name, temp=temp, vdd=vdd, vddd=VDDD[vdd],
-                                     model_line=model_line(parameters, extra))
+                                     model_line=model_line(parameters, extra), testbench=TESTBENCH)
                     + DC_TAIL.format(step=step_deg / 100.0, record=f"{name}.txt"))
     run_ngspice(folder, deck.name, f"{name}.txt")
     angle, vout = read_columns(folder / f"{name}.txt", 3)[1:]
@@ -128,7 +101,7 @@ def run_triangle(folder, name, parameters, temp, vdd, peak_deg):
     volts = peak_deg / 100.0
     deck = folder / f"{name}.sp"
     deck.write_text(DECK_HEAD.format(title=name, temp=temp, vdd=vdd, vddd=VDDD[vdd],
-                                     model_line=model_line(parameters))
+                                     model_line=model_line(parameters), testbench=TESTBENCH)
                     + TRAN_TAIL.format(peak=peak_deg, hz=TRIANGLE_HZ, volts=volts, minus=-volts,
                                        quarter=period / 4, three_quarters=3 * period / 4, period=period,
                                        five_quarters=5 * period / 4, seven_quarters=7 * period / 4,
