@@ -152,6 +152,23 @@ def startup_records(run):
     return records
 
 
+def finish_axis(axis, xlabel=None, ylabel=None, legend=True):
+    if xlabel:
+        axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    if legend:
+        axis.legend(fontsize=8)
+    axis.grid(alpha=0.3)
+
+
+def save(figure, path):
+    import matplotlib.pyplot as plt
+
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+    plt.close(figure)
+
+
 def plot_transfer(curves, path):
     import matplotlib.pyplot as plt
 
@@ -160,15 +177,9 @@ def plot_transfer(curves, path):
         label = f"{corner}, {CORNER_TEMPERATURE[corner]} C"
         upper.plot(grid, curve, label=label)
         lower.plot(grid[inside], error[inside], label=label)
-    upper.set_ylabel("OUTP - OUTN (V)")
-    upper.legend(fontsize=8)
-    upper.grid(alpha=0.3)
-    lower.set_xlabel("input angle (deg)")
-    lower.set_ylabel("conformance error (% of amplitude)")
-    lower.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(path, dpi=80)
-    plt.close(figure)
+    finish_axis(upper, ylabel="OUTP - OUTN (V)")
+    finish_axis(lower, "input angle (deg)", "conformance error (% of amplitude)", legend=False)
+    save(figure, path)
 
 
 def plot_startup(records, path):
@@ -184,16 +195,9 @@ def plot_startup(records, path):
     time = 1e6 * records["tt"]["time"]
     shown = time <= STARTUP_SHOWN_US
     lower.plot(time[shown], records["tt"]["vdd"][shown], "k--", label="VDD, tt", linewidth=0.8)
-    upper.set_ylabel("OUTP - OUTN (V)")
-    upper.legend(fontsize=8)
-    upper.grid(alpha=0.3)
-    lower.set_xlabel("time from VDD start (us)")
-    lower.set_ylabel("V")
-    lower.legend(fontsize=8)
-    lower.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(path, dpi=80)
-    plt.close(figure)
+    finish_axis(upper, ylabel="OUTP - OUTN (V)")
+    finish_axis(lower, "time from VDD start (us)", "V")
+    save(figure, path)
 
 
 def run_commit(run):
@@ -409,15 +413,9 @@ def model_sweeps(sweeps, output):
         upper.plot(temps, [point["amplitude_v"] for point in points], label=f"{float(supply):g} V")
         lower.plot(temps, [100 * (point["angle_scale"] - 1) for point in points], label=f"{float(supply):g} V")
         fits.append(source_name(sweep["source"]))
-    upper.set_ylabel("amplitude at +90 deg (V)")
-    upper.legend(fontsize=8)
-    upper.grid(alpha=0.3)
-    lower.set_xlabel("temperature (C)")
-    lower.set_ylabel("angle scale - 1 (%)")
-    lower.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(output / "datasheet_temperature.png", dpi=80)
-    plt.close(figure)
+    finish_axis(upper, ylabel="amplitude at +90 deg (V)")
+    finish_axis(lower, "temperature (C)", "angle scale - 1 (%)", legend=False)
+    save(figure, output / "datasheet_temperature.png")
 
     # Draw distortion against the triangle's peak
     figure, axis = plt.subplots(figsize=(6, 3.2))
@@ -430,13 +428,8 @@ def model_sweeps(sweeps, output):
         corners.append(source_name(sweep["source"]))
         under.append(set(sweep["under_limit_deg"]))
     axis.axhline(-50, color="k", linestyle="--", linewidth=0.8, label="-50 dB")
-    axis.set_xlabel("triangle peak (deg)")
-    axis.set_ylabel("THD, harmonics 2 to 29 (dB)")
-    axis.legend(fontsize=8)
-    axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(output / "datasheet_distortion.png", dpi=80)
-    plt.close(figure)
+    finish_axis(axis, "triangle peak (deg)", "THD, harmonics 2 to 29 (dB)")
+    save(figure, output / "datasheet_distortion.png")
 
     common = sorted(set.intersection(*under))
     if common:
