@@ -11,13 +11,13 @@ vte0src te0src 0 0
 optran 1 0 0 5n 5u 2u
 set wr_singlescale
 tran 20n 210u 0 100n
-let i_ru_ua = 1e6*(v(xdut.xblocks.rut)-v(xdut.xblocks.rub))/3000
+let i_ru_ua = 1e6*(v(xdut.xblocks.rut)-v(xdut.xblocks.rub))/24000
 meas tran i_ru_ua find i_ru_ua at=9u
 meas tran vdd_current avg i(vvdd) from=5u to=9u
 let supply_ma = -1e3*vdd_current
 print supply_ma
 meas tran vctl_v find v(xdut.vctl) at=9u
 meas tran vsum_v find v(xdut.xblocks.vsum) at=9u
-wrdata conformance.txt v(angle) v(outp)-v(outn) v(xdut.xblocks.xca) v(xdut.xblocks.xcb) v(xdut.xblocks.yca) v(xdut.xblocks.ycb) v(xdut.xblocks.xcore.xe) v(xdut.xblocks.xcore.ye) v(xdut.xblocks.xa) v(xdut.xblocks.xb) v(xdut.xblocks.xl) v(xdut.xblocks.xr) v(xdut.xblocks.xcore.xn3) v(xdut.xblocks.xcore.xn4) v(xdut.xblocks.vsum)
+wrdata conformance.txt v(angle) v(outp)-v(outn) v(xdut.xblocks.xca) v(xdut.xblocks.xcb) v(xdut.xblocks.yca) v(xdut.xblocks.ycb) v(xdut.xblocks.xe) v(xdut.xblocks.ye) v(xdut.xblocks.xa) v(xdut.xblocks.xb) v(xdut.xblocks.xl) v(xdut.xblocks.xr) v(xdut.xblocks.xcore.xn3) v(xdut.xblocks.xcore.xn4) v(xdut.xblocks.vsum)
 .endc
 .end

@@ -138,8 +138,8 @@ foreach loop i_n p_n i_t p_t
 
   * Check both copies' bias at this run's operating point
   setplot op$runs
-  let i_ru_ua = 1e6*(v(rut_n) - v(rub_n))/3000
-  let i_ru_test_ua = 1e6*(v(rut_t) - v(rub_t))/3000
+  let i_ru_ua = 1e6*(v(rut_n) - v(rub_n))/24000
+  let i_ru_test_ua = 1e6*(v(rut_t) - v(rub_t))/24000
   let vcmi_v = v(vcmi_n)
   let vcmb_v = v(vcmb_n)
   let vcmi_test_v = v(vcmi_t)
@@ -191,7 +191,7 @@ foreach cm 1 2
 
     * Check the bias at this run's operating point
     setplot op$runs
-    let i_ru_ua = 1e6*(v(rut_n) - v(rub_n))/3000
+    let i_ru_ua = 1e6*(v(rut_n) - v(rub_n))/24000
     let vcmi_v = v(vcmi_n)
     let vcmb_v = v(vcmb_n)
     echo "i_ru_ua_{$buffer}_cm{$cm} = $&i_ru_ua"

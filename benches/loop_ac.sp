@@ -62,7 +62,7 @@ ac dec 40 100 1g
 set live = 1
 setplot op1
 foreach copy normv normi testv testi
-  let i_ru_ua = 1e6*(v(x{$copy}.xdut.rut) - v(x{$copy}.xdut.rub))/3000
+  let i_ru_ua = 1e6*(v(x{$copy}.xdut.rut) - v(x{$copy}.xdut.rub))/24000
   let vcmi_v = v(x{$copy}.xdut.vcmi)
   let vcmb_v = v(x{$copy}.xdut.vcmb)
   let vsum_v = v(x{$copy}.xdut.vsum)

@@ -21,8 +21,8 @@ rpd pdsrc PD 1k
 
 .control
 set wr_singlescale
-save v(angle) v(outp) v(outn) v(ready) v(vdd) v(vddd) i(vvdd) i(vvddd) i(vrefsrc) i(vsensem) v(xdut.xblocks.xcore.xs) v(xdut.xblocks.xca) v(xdut.xblocks.xcb) v(xdut.xblocks.yca) v(xdut.xblocks.ycb) v(xdut.xblocks.xcore.xe) v(xdut.xblocks.xcore.ye) v(xdut.xblocks.bias_ok) v(bias_en) v(clk) v(vref) v(vddd_ok_l) v(pd)
+save v(angle) v(outp) v(outn) v(ready) v(vdd) v(vddd) i(vvdd) i(vvddd) i(vrefsrc) i(vsensem) v(xdut.xblocks.xcore.xs) v(xdut.xblocks.xca) v(xdut.xblocks.xcb) v(xdut.xblocks.yca) v(xdut.xblocks.ycb) v(xdut.xblocks.xe) v(xdut.xblocks.ye) v(xdut.xblocks.bias_ok) v(bias_en) v(clk) v(vref) v(vddd_ok_l) v(pd)
 run
-wrdata powerup.txt v(angle) v(outp)-v(outn) v(ready) v(vdd) v(vddd) i(vvdd) i(vvddd) i(vrefsrc) i(vsensem) v(xdut.xblocks.xcore.xs) v(xdut.xblocks.xca) v(xdut.xblocks.xcb) v(xdut.xblocks.yca) v(xdut.xblocks.ycb) v(xdut.xblocks.xcore.xe) v(xdut.xblocks.xcore.ye) v(xdut.xblocks.bias_ok) v(bias_en) v(clk) v(vref) v(vddd_ok_l) v(pd)
+wrdata powerup.txt v(angle) v(outp)-v(outn) v(ready) v(vdd) v(vddd) i(vvdd) i(vvddd) i(vrefsrc) i(vsensem) v(xdut.xblocks.xcore.xs) v(xdut.xblocks.xca) v(xdut.xblocks.xcb) v(xdut.xblocks.yca) v(xdut.xblocks.ycb) v(xdut.xblocks.xe) v(xdut.xblocks.ye) v(xdut.xblocks.bias_ok) v(bias_en) v(clk) v(vref) v(vddd_ok_l) v(pd)
 .endc
 .end

@@ -24,8 +24,8 @@ rpd pdsrc PD 1k
 
 .control
 set wr_singlescale
-save v(angle) v(outp) v(outn) v(ready) v(vdd) v(vddd) i(vvdd) i(vvddd) i(vrefsrc) i(vsensem) v(xdut.xblocks.xcore.xs) v(xdut.xblocks.xca) v(xdut.xblocks.xcb) v(xdut.xblocks.yca) v(xdut.xblocks.ycb) v(xdut.xblocks.xcore.xe) v(xdut.xblocks.xcore.ye) v(xdut.xblocks.bias_ok) v(bias_en) v(pd) v(vref) v(xdut.xblocks.vcmi) i(einp) i(einn)
+save v(angle) v(outp) v(outn) v(ready) v(vdd) v(vddd) i(vvdd) i(vvddd) i(vrefsrc) i(vsensem) v(xdut.xblocks.xcore.xs) v(xdut.xblocks.xca) v(xdut.xblocks.xcb) v(xdut.xblocks.yca) v(xdut.xblocks.ycb) v(xdut.xblocks.xe) v(xdut.xblocks.ye) v(xdut.xblocks.bias_ok) v(bias_en) v(pd) v(vref) v(xdut.xblocks.vcmi) i(einp) i(einn)
 run
-wrdata toptran.txt v(angle) v(outp)-v(outn) v(ready) v(vdd) v(vddd) i(vvdd) i(vvddd) i(vrefsrc) i(vsensem) v(xdut.xblocks.xcore.xs) v(xdut.xblocks.xca) v(xdut.xblocks.xcb) v(xdut.xblocks.yca) v(xdut.xblocks.ycb) v(xdut.xblocks.xcore.xe) v(xdut.xblocks.xcore.ye) v(xdut.xblocks.bias_ok) v(bias_en) v(pd) v(vref) v(xdut.xblocks.vcmi) i(einp) i(einn)
+wrdata toptran.txt v(angle) v(outp)-v(outn) v(ready) v(vdd) v(vddd) i(vvdd) i(vvddd) i(vrefsrc) i(vsensem) v(xdut.xblocks.xcore.xs) v(xdut.xblocks.xca) v(xdut.xblocks.xcb) v(xdut.xblocks.yca) v(xdut.xblocks.ycb) v(xdut.xblocks.xe) v(xdut.xblocks.ye) v(xdut.xblocks.bias_ok) v(bias_en) v(pd) v(vref) v(xdut.xblocks.vcmi) i(einp) i(einn)
 .endc
 .end

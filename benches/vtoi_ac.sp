@@ -94,11 +94,11 @@ foreach cm 1 2
 
       * Check the bias and the followers' V_DS at this run's operating point
       setplot op$runs
-      let i_ru_ua = 1e6*(v(xdut.rut) - v(xdut.rub))/3000
+      let i_ru_ua = 1e6*(v(xdut.rut) - v(xdut.rub))/24000
       let vcmi_v = v(xdut.vcmi)
       let vcmb_v = v(xdut.vcmb)
-      let follower_vds_a_v = v(xdut.xl) - v(xdut.xvtoi.src_a)
-      let follower_vds_b_v = v(xdut.xr) - v(xdut.xvtoi.src_b)
+      let follower_vds_a_v = v(xdut.xl) - v(xdut.dega)
+      let follower_vds_b_v = v(xdut.xr) - v(xdut.degb)
       echo "i_ru_cm{$cm}_{$side}_ua = $&i_ru_ua"
       echo "follower_vds_a_cm{$cm}_{$side}_v = $&follower_vds_a_v"
       echo "follower_vds_b_cm{$cm}_{$side}_v = $&follower_vds_b_v"

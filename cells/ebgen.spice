@@ -16,29 +16,27 @@ xen2p2 enable enable_bar en_t VDD sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36
 xen2n1 enable ENB_H VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; logic
 xen2n2 enable enable_bar VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; logic
 
-* Servo I so that I R_u = VREF/16
-* Five units above the tap and three in parallel below it give exactly 1/16 from one unit.
+* Servo I so that the two R_u legs in the core carry 4I at VREF/2, I R_u = VREF/16
+* Three units above the tap and three below give VREF/2.
 xdsw VREF enable div_top VSS sg13_hv_nmos w=20u l=0.5u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u ; 0.1k, 0.01 % of the divider
-xdv1 div_top dv1 VSS rppd w=1u l=80u b=7 ; 167k unit, 890k total, 790k at res_bcs and -40 C
+xdv1 div_top dv1 VSS rppd w=1u l=80u b=7 ; 167k unit, 1.0M total, 890k at res_bcs and -40 C
 xdv2 dv1 dv2 VSS rppd w=1u l=80u b=7 ; unit
-xdv3 dv2 dv3 VSS rppd w=1u l=80u b=7 ; unit
-xdv4 dv3 dv4 VSS rppd w=1u l=80u b=7 ; unit
-xdv5 dv4 tap_i VSS rppd w=1u l=80u b=7 ; unit
-xdv6 tap_i VSS VSS rppd w=1u l=80u b=7 m=3 ; three units
-* R_x (R_u/8) above R_u lifts the check node to 9/8 of RUT, so the I check trips at 89 %.
-xru RUT VSS VSS rsil w=1u l=436u ; R_u, one 3.0k string unit
-xrub RUB VSS VSS rsil w=20u l=1u ; strap, carries only the test-bus load
-xrx rux RUT VSS rsil w=1u l=54u ; R_x, 0.38k
-xms1 VBP S1_IN rux VSS sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; follower, 25 uA
-xmbp bp_casc VBP VDD VDD sg13_hv_pmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u ; VBP unit
-xmbpc VBP VBPC bp_casc VDD sg13_hv_pmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u ; cascoded as the string sources, so it works at their V_SD
+xdv3 dv2 tap_i VSS rppd w=1u l=80u b=7 ; unit
+xdv4 tap_i dv4 VSS rppd w=1u l=80u b=7 ; unit
+xdv5 dv4 dv5 VSS rppd w=1u l=80u b=7 ; unit
+xdv6 dv5 VSS VSS rppd w=1u l=80u b=7 ; unit
+* R_x, an eighth of the legs' 2 R_u, lifts the check node to 9/8 of RUT, so the I check trips at 89 %.
+xrub RUB VSS VSS rsil w=20u l=1u ; strap, so the test bus reads the legs alone
+xrx rux RUT VSS rsil w=1u l=109u ; R_x, R_u/4
+xms1 VBP S1_IN rux VSS sg13_hv_nmos w=40u l=1u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u ; follower, 4I = 100 uA into the core's reference units
+* The string sources' reference is four cascoded units in the core, on VBP
 xpcd VBPC VBPC VDD VDD sg13_hv_pmos w=0.4u l=2u ng=1 as=0.14p ad=0.14p ps=1.48u pd=1.48u ; five times the unit's density, V_SG plus about 0.3 V
 xpcn VBPC VBN VSS VSS sg13_hv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; VBN unit, I/8
 * Pull VBPC down while the servo starts: VBN now comes through a cascode at VBPC, and VBPC
 * takes its own current from VBN, so neither would leave zero without it.
 xpcs VBPC start_i VSS VSS sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xa1t tail_i VBPP VDD VDD sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; I_P/20, biased while I is zero
-xa1a ota_i_mir RUT tail_i VDD sg13_hv_pmos w=20u l=4u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u ; low offset at 75 mV, bulk at VDD for head-room
+xa1a ota_i_mir RUT tail_i VDD sg13_hv_pmos w=20u l=4u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u ; input at VREF/2, bulk at VDD for head-room
 xa1b ota_i_out tap_i tail_i VDD sg13_hv_pmos w=20u l=4u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u ; input pair
 xa1c ota_i_mir ota_i_mir VSS VSS sg13_hv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; mirror
 xa1d ota_i_out ota_i_mir VSS VSS sg13_hv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; mirror

@@ -19,8 +19,8 @@ xebgen VDD VSS VDDD VREF EN_H ENB_H VBP VBPC VBN VBPP VBPF VBNP VCASP VCMB VCMI 
 
 * Angle path
 xattenuator INP INN VCMI A B VSS attenuator
-xvtoi A B XL XR VDD VSS VBP VBN DRIVE_A GATE_A DRIVE_B GATE_B vtoi
-xcore VDD VSS VBP VBPC VBN VCMB VCTL XL XR XCA XCB YCA YCB core
+xvtoi A B XL XR VDD VSS VBP VBN DRIVE_A GATE_A DRIVE_B GATE_B DEGA DEGB vtoi
+xcore VDD VSS VBP VBPC VBN VCMB VCTL XL XR XCA XCB YCA YCB DEGA DEGB RUT RUB XE YE core
 
 * Output path
 xivconv VDD VSS VBPP VBPF VCASP VCTL XCA XCB XA XB ivconv
