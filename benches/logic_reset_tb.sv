@@ -13,8 +13,9 @@ module logic_reset_tb;
     localparam time Half = 25;
     localparam time Cycle = 2 * Half;
     localparam int  RunCycles = 1100;
-    // Outputs the run drives high: bias_en, te[2], te[1] and ready
-    localparam logic [5:0] Driven = 6'b101101;
+    // Every output rises in the run: bias_en, each test enable as TSEL steps through all four
+    // channels, and ready
+    localparam logic [5:0] Driven = 6'b111111;
 
     function automatic string clear_name(input int clear);
         case (clear)
@@ -56,6 +57,9 @@ module logic_reset_tb;
         logic       running = 1'b0;
         logic [5:0] unknown = '0;
         logic [5:0] risen = '0;
+        logic [5:0] set_in_clear = '0;
+        logic       held = 1'b0;
+        logic       two_channels = 1'b0;
         wire  [5:0] outputs = {bias_en, te, ready};
 
         tidysine_ctrl dut (.*);
@@ -75,6 +79,15 @@ module logic_reset_tb;
                         $display("case %0d: %s unknown (%b) at %0t", k, output_name(b), outputs[b], $time);
                     end
                     if (outputs[b] === 1'b1) risen[b] = 1'b1;
+                    if (held && outputs[b] === 1'b1 && !set_in_clear[b]) begin
+                        set_in_clear[b] = 1'b1;
+                        $display("case %0d: %s reads 1 while %s is held at %0t", k, output_name(b),
+                                 clear_name(Clear), $time);
+                    end
+                    if ($countones(te) > 1 && !two_channels) begin
+                        two_channels = 1'b1;
+                        $display("case %0d: two test enables high (te = %b) at %0t", k, te, $time);
+                    end
                 end
 
         task automatic drive_clear(input logic active);
@@ -110,32 +123,44 @@ module logic_reset_tb;
             // Assert the clear alone; the other clears stay unknown
             drive_clear(1'b1);
             #1 armed = 1'b1;
+            held = 1'b1;
             #500;
 
             // Release it with the inputs defined
             define_other_inputs();
-            #100 drive_clear(1'b0);
+            #100 held = 1'b0;
+            drive_clear(1'b0);
             #500;
             if (!running) begin
                 $display("case %0d: starting the clock 500 ns after the release", k);
                 running = 1'b1;
             end
 
-            // Run to READY, then change the channel, leave test mode and drop BIAS_OK
+            // Run to READY, step TSEL through the other three channels, leave test mode and drop
+            // BIAS_OK
             #(RunCycles * Cycle) tsel = 2'b10;
+            #(20 * Cycle) tsel = 2'b11;
+            #(20 * Cycle) tsel = 2'b00;
             #(20 * Cycle) test = 1'b0;
             #(10 * Cycle) bias_ok = 1'b0;
             #(5 * Cycle);
             armed = 1'b0;
             running = 1'b0;
 
-            // Require every driven output to rise
-            // Outputs stuck low are never unknown, so the count alone would pass them; the test
-            // stops here with an error and no figure instead.
+            // Require every output at 0 under the clear, every driven output to rise, and one
+            // channel at a time
+            // Wrong reset values and outputs stuck low are never unknown, so the count alone would
+            // pass them; the test stops here with an error and no figure instead.
+            for (int b = 0; b < 6; b++)
+                if (set_in_clear[b])
+                    $fatal(1, "case %0d: %s read 1 while %s was held", k, output_name(b), clear_name(Clear));
+            $display("case %0d: every output read 0 while %s was held", k, clear_name(Clear));
             for (int b = 0; b < 6; b++)
                 if (Driven[b] && !risen[b])
                     $fatal(1, "case %0d: %s never rose after the release", k, output_name(b));
-            $display("case %0d: bias_en, te[1], te[2] and ready rose after the release", k);
+            $display("case %0d: bias_en, te[0] to te[3] and ready rose after the release", k);
+            if (two_channels)
+                $fatal(1, "case %0d: two test enables were high together", k);
 
             // Count the unknown outputs
             unknown_outputs += $countones(unknown);
@@ -152,7 +177,7 @@ module logic_reset_tb;
 
     // Stop a run that hangs
     initial begin
-        #(Cases * (RunCycles + 100) * Cycle * 2);
+        #(Cases * (RunCycles + 200) * Cycle * 2);
         $fatal(1, "the reset test did not finish");
     end
 
