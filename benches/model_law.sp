@@ -10,6 +10,6 @@ eangle angle 0 vol='1 - abs(v(sweep) - 2)'
 .control
 set wr_singlescale
 dc vsweep 0 4 0.005
-wrdata model_law.txt v(angle) v(inp)-v(inn) v(vref) v(outp)-v(outn)
+wrdata model_law.txt v(angle) v(inp)-v(inn) v(vref) v(outp)-v(outn) i(vvdd)
 .endc
 .end

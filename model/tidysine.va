@@ -25,6 +25,11 @@ module tidysine(VDD, VSS, VDDD, VREF, INP, INN, OUTP, OUTN, TBUSP, TBUSN,
     parameter real tc_alpha = 0.0;
     parameter real tc2_alpha = 0.0;
 
+    // Supply current: a fixed share and the share that follows the tail current I_E, both at tfit and
+    // the nominal VREF
+    parameter real supply_current = 0.9e-3 from [0:inf);
+    parameter real tail_supply_current = 0.45e-3 from [0:inf);
+
     // Pins
     parameter real vref_nominal = 1.2 from (0:inf);
     parameter real input_deg_per_volt = 100.0 from (0:inf);
@@ -48,9 +53,9 @@ module tidysine(VDD, VSS, VDDD, VREF, INP, INN, OUTP, OUTN, TBUSP, TBUSN,
     parameter real edge_width = 0.01 from (0:inf);
 
     real vdd, vddd, vref, temperature_k, temperature_change, alpha_t, scale_t, amplitude_t;
-    real angle_in, x, exponent, largest, numerator, denominator, law, law_at_90, sign;
+    real angle_in, x, exponent, largest, numerator, denominator, law, law_at_90, law_at_90_fit, sign;
     real vdd_ok, vddd_ok, enabled, vref_ok, ready_bias, bias_ok, diff;
-    real string_voltage, unit_drop, channel0_closed, channel1_closed, channel2_closed, channel3_closed;
+    real string_voltage, leg_drop, channel0_closed, channel1_closed, channel2_closed, channel3_closed;
     real switch_conductance, series_conductance;
     integer n;
 
@@ -80,8 +85,9 @@ module tidysine(VDD, VSS, VDDD, VREF, INP, INN, OUTP, OUTN, TBUSP, TBUSN,
         // Scale with temperature and VREF
         temperature_k = $temperature;
         temperature_change = temperature_k - tfit - `P_CELSIUS0;
-        // Alpha goes as 1/T, with a correction for the r_e and self-heating that the fit takes up
-        alpha_t = alpha * (tfit + `P_CELSIUS0) / temperature_k
+        // Alpha is E_B/V_T with E_B = VREF/16, so it goes as VREF/T, with a correction for the r_e and
+        // self-heating that the fit takes up
+        alpha_t = alpha * vref / vref_nominal * (tfit + `P_CELSIUS0) / temperature_k
                   * (1.0 + tc_alpha * temperature_change + tc2_alpha * temperature_change * temperature_change);
         scale_t = angle_scale * (1.0 + tc_angle_scale * temperature_change);
         amplitude_t = amplitude * (1.0 + tc_amplitude * temperature_change);
@@ -122,6 +128,22 @@ module tidysine(VDD, VSS, VDDD, VREF, INP, INN, OUTP, OUTN, TBUSP, TBUSN,
         end
         law_at_90 = numerator / denominator;
 
+        // The same at the fitted alpha, for the supply current's tail share
+        largest = 0.0;
+        for (n = 1; n <= network_size; n = n + 1) begin
+            exponent = alpha * (n - 1) * ((network_size - n) / 2.0 + 0.5);
+            largest = max(largest, exponent);
+        end
+        numerator = 0.0;
+        denominator = 0.0;
+        for (n = 1; n <= network_size; n = n + 1) begin
+            exponent = alpha * (n - 1) * ((network_size - n) / 2.0 + 0.5) - largest;
+            sign = (n % 2 == 0) ? 1.0 : -1.0;
+            numerator = numerator + sign * exp(exponent);
+            denominator = denominator + exp(exponent);
+        end
+        law_at_90_fit = numerator / denominator;
+
         // Drive the output, at its power-down level until the bias runs
         diff = ready_bias * (amplitude_t * vref / vref_nominal * law / law_at_90 + output_offset);
         I(OUTP, VSS) <+ (V(OUTP, VSS) - ready_bias * (output_cm + diff / 2)) / output_resistance;
@@ -144,10 +166,10 @@ module tidysine(VDD, VSS, VDDD, VREF, INP, INN, OUTP, OUTN, TBUSP, TBUSN,
         switch_conductance = 1.0 / switch_resistance;
         series_conductance = 1.0 / (switch_resistance + series_resistance);
 
-        // Read the string ends and the drop across R_u
+        // Read the string ends and the drop across the two R_u legs, VREF/2 or 8 E_B
         // XL falls below XR as the angle rises, since the higher positions take the tail
         string_voltage = -ready_bias * (network_size - 1) * eb * vref / vref_nominal * x / `M_PI;
-        unit_drop = ready_bias * eb * vref / vref_nominal;
+        leg_drop = ready_bias * 8.0 * eb * vref / vref_nominal;
 
         // Drive the test bus
         // Channel 2 gives TBUSP the VSUM node, which sits at VREF only while the amplitude loop runs, and
@@ -157,7 +179,7 @@ module tidysine(VDD, VSS, VDDD, VREF, INP, INN, OUTP, OUTN, TBUSP, TBUSN,
                        + channel1_closed * switch_conductance
                          * (V(TBUSP, VSS) - ready_bias * (vcmb + string_voltage / 2))
                        + channel2_closed * series_conductance * (V(TBUSP, VSS) - ready_bias * vref)
-                       + channel3_closed * series_conductance * (V(TBUSP, VSS) - unit_drop)
+                       + channel3_closed * series_conductance * (V(TBUSP, VSS) - leg_drop)
                        + off_conductance * V(TBUSP, VSS);
         I(TBUSN, VSS) <+ channel0_closed * switch_conductance
                          * (V(TBUSN, VSS) - ready_bias * (output_cm - diff / 2))
@@ -173,7 +195,10 @@ module tidysine(VDD, VSS, VDDD, VREF, INP, INN, OUTP, OUTN, TBUSP, TBUSN,
         I(TE1, VSS) <+ off_conductance * V(TE1, VSS);
         I(TE2, VSS) <+ off_conductance * V(TE2, VSS);
         I(TE3, VSS) <+ off_conductance * V(TE3, VSS);
-        I(VDD, VSS) <+ 1.4e-3 * ready_bias * vdd_ok + off_conductance * vdd;
+        // The amplitude loop sets I_E = VREF/(R_A eta), and eta is the Y network's output at 90 deg
+        I(VDD, VSS) <+ ready_bias * vdd_ok
+                       * (supply_current + tail_supply_current * vref / vref_nominal * law_at_90_fit / law_at_90)
+                       + off_conductance * vdd;
         I(VDDD, VSS) <+ off_conductance * vddd;
     end
 endmodule

@@ -16,6 +16,8 @@ from tidysine.model import Parameters, agreement, fit_blocks, measure, network_l
 ANGLE = np.arange(-100.0, 100.25, 0.5)
 VREF = np.full_like(ANGLE, 1.1983)
 PLANTED = dict(alpha=2.55, angle_scale=1.012, angle_offset=0.4, amplitude=0.998, output_offset=-0.003)
+SUPPLY = 1.43e-3
+TAIL = 148e-6
 
 
 def fold(**changes):
@@ -44,8 +46,11 @@ def top_record(path, vout_shift=None, vout_gain=1.0):
         vout = vout + vout_shift(100 * angle)
     folded = transfer(100 * pins, vref, **PLANTED)
     ends = string_voltage(100 * pins, vref, 0.0751, PLANTED["angle_scale"], PLANTED["angle_offset"])
-    ru = np.full_like(angle, 0.075 * 1.1983 / 1.2)
-    write_record(path, [sweep, angle, pins, vref, vout, folded, ends, ru])
+    legs = np.full_like(angle, 8 * 0.075 * 1.1983 / 1.2)
+    supply = np.full_like(angle, -SUPPLY)
+    tail = np.full_like(angle, 0.148)
+    isense = np.full_like(angle, TAIL / 0.148)
+    write_record(path, [sweep, angle, pins, vref, vout, folded, ends, legs, supply, tail, isense])
     return path
 
 
@@ -143,6 +148,23 @@ def test_measure_fits_a_record_of_the_law(tmp_path):
     assert parameters.input_resistance == pytest.approx(80e3, rel=1e-6)
     assert parameters.vref_resistance == pytest.approx(1e3 * 1.1983 / (1.2 - 1.1983), rel=1e-6)
     assert parameters.output_resistance == model.LEAST_OUTPUT_OHMS
+    assert results["transistor_supply_ma"] == pytest.approx(1.43, rel=1e-9)
+    assert results["tail_ua"] == pytest.approx(148.0, rel=1e-9)
+    assert parameters.tail_supply_current == pytest.approx(3 * TAIL, rel=1e-9)
+    assert parameters.supply_current == pytest.approx(SUPPLY - 3 * TAIL, rel=1e-9)
+
+
+def test_measure_refuses_a_tail_current_beyond_the_supply(tmp_path):
+    path = top_record(tmp_path / "top.txt")
+    rows = np.loadtxt(path)
+    rows[:, 8] = -2.0 * TAIL
+    write_record(path, rows.T)
+    with pytest.raises(MeasurementError, match="does not fit the supply current"):
+        measure(path)
+    rows[:, 8] = +SUPPLY
+    write_record(path, rows.T)
+    with pytest.raises(MeasurementError, match="does not fit the supply current"):
+        measure(path)
 
 
 def test_measure_finds_the_buffers_loss(tmp_path):
@@ -153,10 +175,11 @@ def test_measure_finds_the_buffers_loss(tmp_path):
 def test_measure_compares_with_the_model_record(tmp_path):
     top = top_record(tmp_path / "top.txt", vout_shift=lambda angle: 0.004 * np.exp(-((angle + 50.0) / 4.0) ** 2))
     law = tmp_path / "law.txt"
-    columns = model.read_columns(top_record(tmp_path / "plain.txt"), 5)
-    write_record(law, columns)
+    columns = model.read_columns(top_record(tmp_path / "plain.txt"), 11)
+    write_record(law, list(columns[:5]) + [np.full_like(columns[0], -1.5e-3)])
     _, results = measure(top, law)
     assert results["agreement_pct"] == pytest.approx(0.4, abs=0.05)
+    assert results["model_supply_ma"] == pytest.approx(1.5, rel=1e-9)
 
 
 def test_missing_record_fails(tmp_path):
@@ -196,7 +219,7 @@ def test_record_out_of_time_order_fails(tmp_path):
 def test_record_with_too_few_columns_fails(tmp_path):
     path = top_record(tmp_path / "top.txt")
     path.write_text("\n".join(" ".join(line.split()[:5]) for line in path.read_text().splitlines()) + "\n")
-    with pytest.raises(MeasurementError, match="expected 8 finite numbers"):
+    with pytest.raises(MeasurementError, match="expected 11 finite numbers"):
         measure(path)
 
 
@@ -208,21 +231,20 @@ def test_bench_fails_outside_signoff(monkeypatch, capsys):
 
 # The compiled model
 
-def test_compiled_model_matches_the_python_law(tmp_path):
-    """Run the OSDI model at a few angles and compare its output and string readout with the law."""
+def run_compiled_model(folder, parameters, vref=1.2, temp=27.0):
+    """Sweep the OSDI model over +-100 deg and return the pin angle, the output, the string readout and the
+    supply current."""
     ngspice = shutil.which("ngspice")
     assert ngspice, "ngspice is not on the path"
     assert model.OSDI.is_file(), f"{model.OSDI} is missing; run make model"
-    parameters = Parameters(alpha=2.7, eb=0.0752, angle_scale=1.01, angle_offset=0.7, amplitude=1.003,
-                            output_offset=0.002, tfit=27.0)
-    deck = tmp_path / "law.sp"
+    deck = folder / "law.sp"
     deck.write_text("\n".join([
         "tidysine model check: the compiled law over +-100 deg",
-        ".temp 27",
+        f".temp {temp:g}",
         parameters.model_line(),
         "vvdd VDD 0 3.3",
         "vvddd VDDD 0 1.2",
-        "vref VREF 0 1.2",
+        f"vref VREF 0 {vref:g}",
         "vinp INP 0 1.5",
         "einn INN 0 vol='3 - v(INP)'",
         "vte1 TE1 0 1.2",
@@ -235,23 +257,62 @@ def test_compiled_model_matches_the_python_law(tmp_path):
         f"pre_osdi {model.OSDI}",
         "set wr_singlescale",
         "dc vinp 1.0 2.0 0.0625",
-        "wrdata law.txt v(INP)-v(INN) v(OUTP)-v(OUTN) v(TBUSP)-v(TBUSN)",
+        "wrdata law.txt v(INP)-v(INN) v(OUTP)-v(OUTN) v(TBUSP)-v(TBUSN) i(vvdd)",
         ".endc",
         ".end",
     ]) + "\n")
-    (tmp_path / ".spiceinit").write_text("set ng_nomodcheck\n")
-    print(f"running {deck}")
-    done = subprocess.run([ngspice, "-b", deck.name], cwd=tmp_path, capture_output=True, text=True)
+    (folder / ".spiceinit").write_text("set ng_nomodcheck\n")
+    print(f"running {deck} at VREF {vref:g} V and {temp:g} C")
+    done = subprocess.run([ngspice, "-b", deck.name], cwd=folder, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
-    rows = np.loadtxt(tmp_path / "law.txt", ndmin=2)
-    assert rows.shape == (17, 4), done.stdout
-    angles = 100 * rows[:, 1]
+    rows = np.loadtxt(folder / "law.txt", ndmin=2)
+    assert rows.shape == (17, 5), done.stdout
+    return 100 * rows[:, 1], rows[:, 2], rows[:, 3], -rows[:, 4]
+
+
+def test_compiled_model_matches_the_python_law(tmp_path):
+    """Run the OSDI model at a few angles and compare its output and string readout with the law."""
+    parameters = Parameters(alpha=2.7, eb=0.0752, angle_scale=1.01, angle_offset=0.7, amplitude=1.003,
+                            output_offset=0.002, tfit=27.0)
+    angles, output, readout, _ = run_compiled_model(tmp_path, parameters)
     vref = np.full(len(angles), 1.2)
     law = transfer(angles, vref, parameters.alpha, parameters.angle_scale, parameters.angle_offset,
                    parameters.amplitude, parameters.output_offset)
     ends = string_voltage(angles, vref, parameters.eb, parameters.angle_scale, parameters.angle_offset)
-    assert rows[:, 2] == pytest.approx(law, abs=1e-6)
-    assert rows[:, 3] == pytest.approx(ends, abs=1e-6)
+    assert output == pytest.approx(law, abs=1e-6)
+    assert readout == pytest.approx(ends, abs=1e-6)
+
+
+@pytest.mark.parametrize("vref", [1.08, 1.32])
+def test_compiled_model_takes_alpha_from_vref(tmp_path, vref):
+    """E_B = VREF/16, so the compiled model must follow equation A.9 at alpha VREF/1.2."""
+    parameters = Parameters(alpha=3.7, eb=0.075, angle_scale=1.0, angle_offset=0.0, amplitude=1.0,
+                            output_offset=0.0, tfit=27.0)
+    angles, output, _, _ = run_compiled_model(tmp_path, parameters, vref=vref)
+    x = np.radians(angles * 1.2 / vref)
+    alpha = parameters.alpha * vref / 1.2
+    expected = vref / 1.2 * network_law(x, alpha) / network_law(math.pi / 2, alpha)
+    assert output == pytest.approx(expected, abs=1e-6)
+
+    # Alpha left at its nominal value would be caught
+    fixed = vref / 1.2 * network_law(x, parameters.alpha) / network_law(math.pi / 2, parameters.alpha)
+    assert np.max(np.abs(output - fixed)) > 1e-3
+
+
+def test_compiled_model_supply_follows_the_tail(tmp_path):
+    """The tail share of the supply current goes as VREF over the Y network's efficiency."""
+    parameters = Parameters(alpha=2.9, eb=0.075, angle_scale=1.0, angle_offset=0.0, amplitude=1.0,
+                            output_offset=0.0, tfit=27.0, supply_current=0.9e-3, tail_supply_current=0.45e-3)
+    _, _, _, supply = run_compiled_model(tmp_path, parameters)
+    assert supply == pytest.approx(np.full(len(supply), 1.35e-3), rel=1e-6)
+
+    _, _, _, hot = run_compiled_model(tmp_path, parameters, vref=1.32, temp=125.0)
+    alpha_hot = parameters.alpha * 1.32 / 1.2 * 300.15 / 398.15
+    eta = float(network_law(math.pi / 2, parameters.alpha))
+    eta_hot = float(network_law(math.pi / 2, alpha_hot))
+    assert eta_hot < 0.75 * eta
+    expected = 0.9e-3 + 0.45e-3 * 1.32 / 1.2 * eta / eta_hot
+    assert hot == pytest.approx(np.full(len(hot), expected), rel=1e-6)
 
 
 # Parameter files of the long sweeps

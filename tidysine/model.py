@@ -31,8 +31,11 @@ BOLTZMANN_OVER_Q = 8.617333262e-5
 LOAD_OHMS = 10e3
 LEAST_OUTPUT_OHMS = 0.01
 
-TOP_COLUMNS = ["time", "angle", "pins", "vref", "vout", "fold", "string", "ru"]
-LAW_COLUMNS = ["sweep", "angle", "pins", "vref", "vout"]
+TOP_COLUMNS = ["time", "angle", "pins", "vref", "vout", "fold", "string", "legs", "ivdd", "tail", "isense"]
+LAW_COLUMNS = ["sweep", "angle", "pins", "vref", "vout", "ivdd"]
+LEG_UNITS = 8
+# Each fold draws I_E/2 for its replica and I_E/2 for each of its two sources
+TAIL_BRANCHES = 3.0
 
 
 @dataclass
@@ -47,6 +50,8 @@ class Parameters:
     input_resistance: float = 80e3
     vref_resistance: float = 700e3
     output_resistance: float = 20.0
+    supply_current: float = 0.9e-3
+    tail_supply_current: float = 0.45e-3
 
     def model_line(self, name="tsm"):
         values = " ".join(f"{key}={value:.9g}" for key, value in asdict(self).items())
@@ -58,6 +63,7 @@ class Parameters:
 def network_law(x_rad, alpha, size=NETWORK_SIZE):
     """Output of the network at angle x (rad), the odd collectors less the even, over the tail current."""
     x = np.asarray(x_rad, float)[..., np.newaxis]
+    alpha = np.asarray(alpha, float)[..., np.newaxis]
     n = np.arange(1, size + 1)
     exponent = alpha * (n - 1) * ((size - n) / 2.0 + x / math.pi)
     exponent = exponent - exponent.max(axis=-1, keepdims=True)
@@ -71,8 +77,12 @@ def network_angle_deg(angle_deg, vref, angle_scale, angle_offset):
 
 
 def transfer(angle_deg, vref, alpha, angle_scale, angle_offset, amplitude, output_offset):
-    """Differential output of the model for the pin angle (deg) and the VREF pin voltage."""
+    """Differential output of the model for the pin angle (deg) and the VREF pin voltage.
+
+    alpha is E_B/V_T at the nominal VREF; E_B = VREF/16, so the law takes alpha VREF/VREF_NOMINAL.
+    """
     x = np.radians(network_angle_deg(angle_deg, vref, angle_scale, angle_offset))
+    alpha = alpha * np.asarray(vref, float) / VREF_NOMINAL
     shape = network_law(x, alpha) / network_law(math.pi / 2, alpha)
     return amplitude * np.asarray(vref, float) / VREF_NOMINAL * shape + output_offset
 
@@ -178,8 +188,8 @@ def read_record(path, names, least=LEAST_POINTS):
 def measure(top_path, law_path=None, temperature_c=27.0):
     """Figures of the transistor record, and with the model's record, their agreement."""
     top = read_record(top_path, TOP_COLUMNS)
-    grid, (pins, vref, vout, fold, string, ru), differences = sweep_means(
-        top["time"], top["angle"], [top[name] for name in ("pins", "vref", "vout", "fold", "string", "ru")],
+    grid, (pins, vref, vout, fold, string, legs), differences = sweep_means(
+        top["time"], top["angle"], [top[name] for name in ("pins", "vref", "vout", "fold", "string", "legs")],
         GRID_STEP_DEG)
     parameters = fit_blocks(DEG_PER_VOLT * pins, vref, fold, string, temperature_c)
 
@@ -189,12 +199,23 @@ def measure(top_path, law_path=None, temperature_c=27.0):
     parameters.vref_resistance = source_load(vref, VREF_NOMINAL)
     parameters.output_resistance = output_load(fold, vout)
 
+    # Split the supply current into a fixed share and the share that follows I_E
+    supply = -float(np.mean(top["ivdd"]))
+    tail = float(np.mean(top["tail"] * top["isense"]))
+    if not 0 < TAIL_BRANCHES * tail < supply:
+        raise MeasurementError(f"the tail current ({1e6 * tail:.4g} uA) does not fit the supply current "
+                               f"({1e3 * supply:.4g} mA)")
+    parameters.tail_supply_current = TAIL_BRANCHES * tail
+    parameters.supply_current = supply - parameters.tail_supply_current
+
     # Compare the fitted law with the fold output
     fold_model = transfer(DEG_PER_VOLT * pins, vref, parameters.alpha, parameters.angle_scale,
                           parameters.angle_offset, parameters.amplitude, parameters.output_offset)
     results = {
         "block_fit_error_pct": float(100 * np.max(np.abs(fold_model - fold)) / parameters.amplitude),
-        "eb_ru_v": float(np.mean(ru * VREF_NOMINAL / vref)),
+        "eb_ru_v": float(np.mean(legs * VREF_NOMINAL / vref)) / LEG_UNITS,
+        "tail_ua": 1e6 * tail,
+        "transistor_supply_ma": 1e3 * supply,
         "transfer_amplitude_v": float(np.interp(90.0, grid, vout)),
         "sweep_difference_pct": float(100 * np.max(np.abs(differences[2])) / parameters.amplitude),
     }
@@ -204,6 +225,7 @@ def measure(top_path, law_path=None, temperature_c=27.0):
         if not np.allclose(law_grid, grid):
             raise MeasurementError("the model's sweep does not match the transistors'")
         results |= agreement(grid, vout, law_vout)
+        results["model_supply_ma"] = -1e3 * float(np.mean(law["ivdd"]))
     return parameters, results
 
 
