@@ -287,7 +287,7 @@ def expected_bus(record, channel, when):
         return abs(common - 1.4) < 0.1 and abs(diff) < 0.3
     if channel == 2:
         return abs(tbusn - vref) < 0.03 * vref and abs(tbusp - vref) < 0.05 * vref
-    return abs(tbusp - vref / 16) < 0.2 * vref / 16 and abs(tbusn) < GROUND_V
+    return abs(tbusp - vref / 2) < 0.2 * vref / 2 and abs(tbusn) < GROUND_V
 
 
 def bus_check(when, channel):
