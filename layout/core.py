@@ -9,13 +9,13 @@ from pathlib import Path
 import gdstk
 
 # Device sizes (um)
-STRING_W = 1.0          # xrx1..5, xry1..5: rsil string unit R
+STRING_W = 1.0          # xrx1..5, xry1..5, xrdeg1..12, xru1..8: rsil string unit R
 STRING_L = 436.0
 TERMINATION_UNITS = 10  # xrtxl, xrtxr, xrtyl, xrtyr: R_T is this many string units in series
 SEGMENTS = 2            # each string unit is drawn as this many equal series segments
-SOURCE_W = 16.0         # xmsx2..5, xmsy2..5: string sources
+SOURCE_W = 16.0         # xmsx2..5, xmsy2..5, xmsr1..4: string sources and their reference
 SOURCE_L = 2.0
-CASCODE_W = 16.0        # xmcx2..5, xmcy2..5: their cascodes
+CASCODE_W = 16.0        # xmcx2..5, xmcy2..5, xmcr1..4: their cascodes
 CASCODE_L = 1.0
 TAIL_W = 80.0           # xmtx, xmty
 TAIL_L = 4.0
@@ -27,6 +27,39 @@ SINK_RIGHT = 11         # xmyr m
 DEGENERATION_W = 1.0    # xrsx1, xrsx2, xrsy1, xrsy2: rppd
 DEGENERATION_L = 7.65
 NPN_UNITS = 4           # xqx1a..xqy6d: separate npn13G2 units a network position, two a band
+
+# The string sources' row, left to right: eight sources with the four reference units in the middle. With the
+# row's slots at -5.5 .. +5.5 pitches from its centre and the string nodes n2..n5 at -1.5 .. +1.5 units from the
+# string's centre, a linear gradient g adds g * slot * I at each node. Its zeroth moment (sum of slots) and its
+# first moment (sum of slot times node place) are both zero on each string, so it neither shifts nor tilts one:
+# X: xn4 -5.5, xn3 -2.5, xn2 +3.5, xn5 +4.5: -5.5 - 2.5 + 3.5 + 4.5 = 0 and
+#    (-1.5)(3.5) + (-0.5)(-2.5) + (0.5)(-5.5) + (1.5)(4.5) = 0
+# Y: yn2 -4.5, yn5 -3.5, yn4 +2.5, yn3 +5.5: -4.5 - 3.5 + 2.5 + 5.5 = 0 and
+#    (-1.5)(-4.5) + (-0.5)(5.5) + (0.5)(2.5) + (1.5)(-3.5) = 0
+SOURCE_ORDER = ["xn4", "yn2", "yn5", "xn3", "ref", "ref", "ref", "ref", "yn4", "xn2", "xn5", "yn3"]
+
+# The rsil array, left half from the end to the middle. P is a period of one X and one Y string unit in X Y Y X
+# order (25 periods along each string: 10 termination units, the 5 string units, 10 termination units); D and U
+# are the R_deg units (xrdeg) and the R_u units (xru), each two neighbouring segments. The right half is the mirror
+# image, with D and U units numbered as MIRROR says, so every group's centroid is the array's middle. The middle
+# periods hold the string units and the angle-setting units; that order gives D and U the same second moment
+# about the middle (301.25 slots squared) and the X and Y string units nearly the same (298.25 and 296.25), so a
+# curved gradient moves the ratio R_u/R_deg, which sets the angle scale, not at all and R/R_u, which sets E_B,
+# little.
+ARRAY_LEFT = [("P", n) for n in range(10)] + [
+    ("D", 1), ("P", 10), ("U", 1), ("U", 5), ("D", 2), ("D", 4), ("U", 6), ("D", 7), ("D", 8), ("P", 11),
+    ("D", 5), ("U", 2)]
+ARRAY_MIDDLE = ("P", 12)
+# R_deg: the series units 1 and 12 and the parallel pair 2 and 3 mirror each other, as do the three-unit leg's
+# ends (4, 6) and the five-unit leg's (7, 11) and (8, 10); 5 and 9 sit next to the middle. R_u: each leg of four
+# is mirrored on itself (1-4, 2-3 and 5-8, 6-7), so neither leg tilts.
+MIRROR = {"D": {1: 12, 2: 3, 4: 6, 5: 9, 7: 11, 8: 10}, "U": {1: 4, 2: 3, 5: 8, 6: 7}}
+# Each unit's two ends, (left column, right column)
+DEG_ENDS = {1: ("DEGA", "deg_1"), 2: ("deg_1", "deg_2"), 3: ("deg_1", "deg_2"), 4: ("deg_1", "deg_3a"),
+            5: ("deg_3a", "deg_3b"), 6: ("deg_3b", "deg_2"), 7: ("deg_1", "deg_5a"), 8: ("deg_5a", "deg_5b"),
+            9: ("deg_5b", "deg_5c"), 10: ("deg_5c", "deg_5d"), 11: ("deg_5d", "deg_2"), 12: ("deg_2", "DEGB")}
+RU_ENDS = {1: ("RUT", "ru1"), 2: ("ru1", "ru2"), 3: ("ru2", "ru3"), 4: ("ru3", "RUB"),
+           5: ("RUT", "ru5"), 6: ("ru5", "ru6"), 7: ("ru6", "ru7"), 8: ("ru7", "RUB")}
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "gds"
@@ -40,11 +73,14 @@ VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0)}
 WIRE = 0.4
 PAD = 0.4
 CUT = 0.19
+CUT_PITCH = 0.41        # two cuts side by side, 0.22 apart
 TRACK = 1.0
+WIDE_TRACK = 1.6        # pitch of the 0.8 um tracks that carry R_deg's and R_u's currents
 MOS_GAP = 0.6
 RSIL_PITCH = 2.0
 RPPD_PITCH = 2.5
 NPN_PITCH = 6.7
+DROP_GAP = 1.0          # least distance between two Metal3 verticals through a channel
 
 top = gdstk.Cell("core")
 
@@ -73,6 +109,14 @@ def via(level, x, y):
     box(VIA[level], x - CUT / 2, y - CUT / 2, x + CUT / 2, y + CUT / 2)
     for metal in (level, level + 1):
         box(METAL[metal], x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
+
+
+def via2cut(level, x, y):
+    """Two cuts side by side, for joints that carry a unit's current."""
+    for dx in (-CUT_PITCH / 2, CUT_PITCH / 2):
+        box(VIA[level], x + dx - CUT / 2, y - CUT / 2, x + dx + CUT / 2, y + CUT / 2)
+    box(METAL[level], x - 0.4, y - (0.15 if level == 1 else 0.2), x + 0.4, y + (0.15 if level == 1 else 0.2))
+    box(METAL[level + 1], x - 0.4, y - 0.2, x + 0.4, y + 0.2)
 
 
 def stack(x, y, low, high):
@@ -121,6 +165,61 @@ class Tracks:
                 hwire(2, self.y[name], min(xs), max(xs))
                 if name in labels:
                     label(2, name, min(xs), self.y[name])
+
+
+class Verticals:
+    """The Metal3 verticals that cross a channel, so that no two come closer than DROP_GAP."""
+
+    def __init__(self):
+        self.taken = []
+
+    def free(self, x):
+        return all(abs(x - other) >= DROP_GAP for other in self.taken)
+
+    def take(self, candidates):
+        for x in candidates:
+            if self.free(x):
+                self.taken.append(x)
+                return x
+        raise SystemExit(f"core: no free place for a Metal3 vertical among {[round(x, 2) for x in candidates]}")
+
+
+class Channel:
+    """Metal2 rows of a wiring channel, packed left edge first: nets whose spans do not overlap share a row.
+
+    A key is one track (a net may have two: its base feed and its current feed). Each point is joined to its
+    key's row by a Metal3 vertical from y_from, where the caller has put a stack up to Metal3."""
+
+    def __init__(self, width=WIRE, pitch=TRACK, m3=WIRE, cuts=1):
+        self.width, self.pitch, self.m3, self.cuts = width, pitch, m3, cuts
+        self.points, self.labels, self.y = {}, {}, {}
+
+    def connect(self, key, x, y_from):
+        self.points.setdefault(key, []).append((x, y_from))
+
+    def label(self, key, name, middle=False):
+        self.labels[key] = (name, middle)
+
+    def pack(self, y0, direction):
+        """Put row 0 at y0 and the others towards direction (+1 up, -1 down); return the last row's y."""
+        ends = []
+        for x0, x1, key in sorted((min(x for x, _ in p), max(x for x, _ in p), k) for k, p in self.points.items()):
+            row = next((n for n, end in enumerate(ends) if end + 1.6 < x0), len(ends))
+            ends[row:row + 1] = [x1]
+            self.y[key] = y0 + direction * row * self.pitch
+        return y0 + direction * (len(ends) - 1) * self.pitch
+
+    def draw(self):
+        for key, points in self.points.items():
+            y = self.y[key]
+            xs = [x for x, _ in points]
+            hwire(2, y, min(xs), max(xs), self.width)
+            for x, y_from in points:
+                vwire(3, x, y_from() if callable(y_from) else y_from, y, self.m3)
+                (via2cut if self.cuts == 2 else via)(2, x, y)
+            if key in self.labels:
+                name, middle = self.labels[key]
+                label(2, name, (min(xs) + max(xs)) / 2 if middle else min(xs), y)
 
 
 # Build the PCell devices with KLayout, one device at a time. The kit is named here rather than taken from
@@ -206,6 +305,30 @@ def ring(x0, y0, x1, y1, implant, width=1.0):
         box(implant, x1 - 0.1, y0 - width - 0.1, x1 + width + 0.1, y1 + width + 0.1)
 
 
+def array_plan():
+    """The rsil array's slots: {(group, unit): (left slot, right slot)} with group x, y, D or U, and the order."""
+    def mirrored(block):
+        kind, n = block
+        return (kind, 2 * TERMINATION_UNITS + 4 - n) if kind == "P" else (kind, MIRROR[kind][n])
+
+    blocks = ARRAY_LEFT + [ARRAY_MIDDLE] + [mirrored(block) for block in reversed(ARRAY_LEFT)]
+    units, slot = {}, 0
+    for kind, n in blocks:
+        if kind == "P":
+            units["x", n] = (slot, slot + 3)
+            units["y", n] = (slot + 1, slot + 2)
+            slot += 4
+        else:
+            units[kind, n] = (slot, slot + 1)
+            slot += 2
+    # Every group shares the array's centroid
+    for group in ("x", "y", "D", "U"):
+        slots = [s for (g, _), pair in units.items() if g == group for s in pair]
+        assert abs(sum(slots) / len(slots) - (slot - 1) / 2) < 1e-9, group
+    assert sorted(s for pair in units.values() for s in pair) == list(range(slot))
+    return units, slot
+
+
 def main():
     devices = pcell_devices()
     library = gdstk.read_gds(str(KIT / "libs.ref" / "sg13g2_pr" / "gds" / "sg13g2_pr.gds"))
@@ -215,12 +338,44 @@ def main():
     tail, sink = Mos(devices["tail"]), Mos(devices["sink"])
 
     # Size the block from the string array
-    assert SEGMENTS % 2 == 0, "string taps must all fall on the bottom joins"
-    units = 2 * TERMINATION_UNITS + 5
-    slots = 2 * units * SEGMENTS
+    assert SEGMENTS == 2, "each unit is two segments: its ends on one side, its own joint on the other"
+    units, slots = array_plan()
+    periods = 2 * TERMINATION_UNITS + 5
     columns = slots + 2
     x_rsil = 3.0
     inner_right = x_rsil + (columns - 1) * RSIL_PITCH + segment.width + 2.3
+
+    def centre_x(slot):
+        return x_rsil + (slot + 1) * RSIL_PITCH + segment.width / 2
+
+    bottom_channel, top_channel, crossing = Channel(), Channel(0.8, WIDE_TRACK, 0.8, 2), Verticals()
+    bases = {"x": ["XL", "xn2", "xn3", "xn4", "xn5", "XR"], "y": ["YL", "yn2", "yn3", "yn4", "yn5", "YR"]}
+
+    # Below the array, the networks take the left, the tails and the sources the right. The Y sink currents rise
+    # between the networks and the tails, so their Metal3 places are kept first.
+    upper = ["x1", "y2", "x3", "y4", "x5", "y6", "x6", "y5", "x4", "y3", "x2", "y1"]
+    x_npn = 16.0
+    x_npn_end = x_npn + (len(upper) + 1.5) * NPN_PITCH
+    x_first = x_npn_end + 8.0
+    sink_feeds = {net: crossing.take([x_npn_end + 2.8 + n * DROP_GAP]) for n, net in enumerate(("YL", "YR"))}
+
+    # Plan the string taps. Node j of a string joins its units j - 1 and j at the bottom; the nodes from
+    # TERMINATION_UNITS on are the network's bases. Each tap has two Metal3 drops from the joint: one to the base
+    # feed, one to the current feed (the V-to-I drive at XL and XR, the Y sinks at YL and YR, a string source at an
+    # inner node), so that no base feed carries a string current.
+    joints, taps = {}, []
+    for network in ("x", "y"):
+        for node in range(1, periods):
+            joints[network, node] = (units[network, node - 1][1], units[network, node][0])
+    for network in ("x", "y"):
+        for node in range(TERMINATION_UNITS, TERMINATION_UNITS + 6):
+            a, b = (centre_x(s) for s in joints[network, node])
+            middle = (a + b) / 2
+            candidates = sorted((a + 0.45 + 0.05 * n for n in range(int((b - a - 0.9) / 0.05) + 1)),
+                                key=lambda x: abs(x - middle))
+            net = bases[network][node - TERMINATION_UNITS]
+            for kind in ("base", "feed"):
+                taps.append((network, node, kind, net, crossing.take(candidates)))
 
     # Place the sinks of the Y string ends on the bottom row
     y_sink = 3.0
@@ -254,10 +409,10 @@ def main():
     # Place the tails and their degeneration, ABBA
     y_tail = 13.0
     source_tracks = Tracks(y_tail - 2.2, ["xs", "ys"])
-    tail_tracks = Tracks(y_tail + tail.height + 1.8, ["xe", "ye"])
+    tail_tracks = Tracks(y_tail + tail.height + 1.8, ["XE", "YE"])
     order = ["dummy"] + ["x", "y", "y", "x"] * (TAIL_UNITS // 2) + ["dummy"]
     pitch = tail.width + MOS_GAP
-    x_first = x = 12.0
+    x = x_first
     vctl = []
     for net in order:
         unit = tail.place(x, y_tail, "top")
@@ -270,7 +425,7 @@ def main():
             vwire(1, unit["left"], unit["bottom"], unit["bottom"] + 0.3, 0.4)
             jog(unit["left"], unit["bottom"] + 0.3, source_tracks.at(net + "s", unit["left"]))
             vwire(1, unit["right"], unit["top"] - 0.3, unit["top"] - 0.3, 0.4)
-            jog(unit["right"], unit["top"] - 0.3, tail_tracks.at(net + "e", unit["right"]))
+            jog(unit["right"], unit["top"] - 0.3, tail_tracks.at(net.upper() + "E", unit["right"]))
             via(1, *unit["gate"])
             vctl.append(unit["gate"])
         x += pitch
@@ -284,6 +439,7 @@ def main():
     bottom_head, top_head = degeneration.pins[0], degeneration.pins[-1]
     y_low = y_rppd + (bottom_head[0][1] + bottom_head[1][1]) / 2
     y_high = y_rppd + (top_head[0][1] + top_head[1][1]) / 2
+    degeneration_tops = {}
     for n, net in enumerate(["dummy", "x", "y", "y", "x", "dummy"]):
         x = x_rppd + n * RPPD_PITCH
         degeneration.place(x, y_rppd)
@@ -295,20 +451,23 @@ def main():
             hwire(1, y_low, centre, x + 1.25, 0.3)
         else:
             jog(x + 1.25, y_high, source_tracks.at(net + "s", x + 1.25))
-    hwire(4, y_low, 0.5, x + 1.0, 0.6)
+            # The benches read I_E as v(xcore.xs) over the degeneration, so the tails' sources are labelled at
+            # their degeneration, which keeps them readable under a layout fault too
+            if net + "s" not in degeneration_tops:
+                degeneration_tops[net + "s"] = x + 1.25
+    hwire(4, y_low, 0.5, inner_right + 0.5, 2.0)  # the tails' ground, 2 um of Metal4 to both VSS straps
+    for net, x in degeneration_tops.items():
+        label(2, net, x, source_tracks.y[net])
     hwire(4, y_tail_vss, 0.5, x_first + len(order) * (tail.width + MOS_GAP), 0.6)
 
     # Place the bipolar networks in bands of two rows, each Y unit at its X twin's mirrored place. Every band
     # repeats the same order, so a base riser serves the same column in each band.
-    bases = {"x": ["XL", "xn2", "xn3", "xn4", "xn5", "XR"], "y": ["YL", "yn2", "yn3", "yn4", "yn5", "YR"]}
-    upper = ["x1", "y2", "x3", "y4", "x5", "y6", "x6", "y5", "x4", "y3", "x2", "y1"]
     lower = [("y" if name[0] == "x" else "x") + name[1] for name in upper]
-    x_npn = 16.0
     risers = {}
     bands = []
-    y_lower_channel = 31.0
+    y_lower_channel = 12.5
     for _ in range(NPN_UNITS // 2):
-        lower_tracks = Tracks(y_lower_channel, ["xe", "ye", "XCA", "XCB", "YCA", "YCB"])
+        lower_tracks = Tracks(y_lower_channel, ["XE", "YE", "XCA", "XCB", "YCA", "YCB"])
         y_low_row = y_lower_channel + 5 + 0.5 + 3.78
         middle_tracks = Tracks(snap(y_low_row + 3.33 + 0.7), bases["x"] + bases["y"])
         y_up_row = snap(middle_tracks.y["YR"] + 0.7 + 3.33)
@@ -327,7 +486,7 @@ def main():
                 network, position = name[0], int(name[1])
                 base = bases[network][position - 1]
                 collector = network.upper() + ("CA" if position % 2 else "CB")
-                emitter = network + "e"
+                emitter = network.upper() + "E"
                 if row == "upper":
                     vwire(1, x - 0.6, base_y, middle_tracks.at(base, x - 0.6), 0.3)
                     via(1, x - 0.6, middle_tracks.y[base])
@@ -344,6 +503,7 @@ def main():
             hwire(4, y, 0.5, x + 1.0, 0.6)
         bands.append((lower_tracks, middle_tracks, upper_tracks))
         y_lower_channel = snap(upper_tracks.y["YCB"] + 1.8)
+    assert abs(x_npn_end - x - NPN_PITCH / 2) < 1e-9
 
     # Join the collectors of every row at the left
     for n, net in enumerate(["XCA", "XCB", "YCA", "YCB"]):
@@ -354,33 +514,46 @@ def main():
                 tracks.at(net, x)
                 via(2, x, tracks.y[net])
 
-    # Take the emitters down to the tails
-    for n, net in enumerate(["xe", "ye"]):
-        x = 9.6 + n
-        vwire(3, x, tail_tracks.at(net, x), bands[-1][0].at(net, x))
+    # Take the emitters down to the tails, between the networks and the tails
+    for n, net in enumerate(["XE", "YE"]):
+        x = x_npn_end + 1.0 + n
+        vwire(3, x, min(tail_tracks.at(net, x), bands[0][0].y[net]), bands[-1][0].at(net, x))
         via(2, x, tail_tracks.y[net])
         for lower_tracks, _, _ in bands:
             lower_tracks.at(net, x)
             via(2, x, lower_tracks.y[net])
 
-    # Take the Y string ends up from the sinks
-    for n, net in enumerate(["YL", "YR"]):
-        x = x_npn + 13 * NPN_PITCH + 3.4 + n
-        vwire(3, x, sink_tracks.at(net, x), bands[0][1].at(net, x))
+    # Take the Y sink currents up to their own feeds, between the networks and the tails
+    for net, x in sink_feeds.items():
+        vwire(3, x, sink_tracks.at(net, x), bands[-1][2].y["YCB"])
         via(2, x, sink_tracks.y[net])
-        via(2, x, bands[0][1].y[net])
+        bottom_channel.connect(("feed", net), x, bands[-1][2].y["YCB"])
+    y_bands_top = bands[-1][2].y["YCB"] + 0.5
 
-    # Place the string sources and cascodes, ABBA, in one n-well
+    # Place the string sources and their reference, cascoded, in one n-well at the right, clear of the taps.
+    # A linear gradient along the row must neither shift nor tilt a string (see SOURCE_ORDER).
+    for network in "xy":
+        places = {net: n - (len(SOURCE_ORDER) - 1) / 2 for n, net in enumerate(SOURCE_ORDER) if net[0] == network}
+        assert sum(places.values()) == 0 and sum(p * (int(net[2]) - 3.5) for net, p in places.items()) == 0
     y_pmos = 34.7
-    x_pmos = 133.7
-    stacks = ["x", "y", "y", "x", "x", "y", "y", "x"]
-    count = {"x": 1, "y": 1}
-    drains = []
-    vbp, vbpc = [], []
-    x = x_pmos
     height = max(source.height, cascode.height)
+    stack_pitch = source.width + cascode.width + 2 * MOS_GAP
+    row_width = len(SOURCE_ORDER) * stack_pitch + 2 * (source.width + MOS_GAP) - MOS_GAP
+    drain_pin = (cascode.pins[-1][0][0] + cascode.pins[-1][1][0]) / 2
+    offset = 2 * (source.width + MOS_GAP) + drain_pin  # the first stack's drain from x_pmos
+    for shift in range(400):
+        x_pmos = inner_right - 4.0 - row_width - 0.1 * shift
+        drains = [x_pmos + offset + n * stack_pitch for n, kind in enumerate(SOURCE_ORDER) if kind != "ref"]
+        if all(crossing.free(x) for x in drains):
+            break
+    else:
+        raise SystemExit("core: the string sources' drains cross the taps wherever the row goes")
+    assert x_pmos - 3.0 > x_first, "the sources' row runs into the networks"
+    count = {"x": 1, "y": 1}
+    vbp, vbpc, reference_drains = [], [], []
+    x = x_pmos
     ring_bottom, ring_top = y_pmos - 2.2, y_pmos + height + 1.2
-    for n, kind in enumerate(["dummy"] + stacks + ["dummy"]):
+    for kind in ["dummy"] + SOURCE_ORDER + ["dummy"]:
         if kind == "dummy":
             unit = source.place(x, y_pmos, "bottom")
             for end in ("left", "right"):
@@ -388,8 +561,6 @@ def main():
             vwire(1, unit["gate"][0], ring_bottom - 0.5, unit["gate"][1], 0.3)
             x += source.width + MOS_GAP
             continue
-        count[kind] += 1
-        net = f"{kind}n{count[kind]}"
         first = source.place(x, y_pmos, "bottom")
         x += source.width + MOS_GAP
         second = cascode.place(x, y_pmos, "bottom")
@@ -397,17 +568,28 @@ def main():
         vwire(1, first["left"], first["top"] - 0.3, ring_top + 0.5, 0.3)
         middle = y_pmos + min(source.height, cascode.height) / 2
         hwire(1, middle, first["right"], second["left"], 1.0)
-        vwire(1, second["right"], second["top"] - 0.3, second["top"] + 0.4, 0.3)
-        drains.append((net, second["right"], second["top"] + 0.4))
         via(1, *first["gate"])
         vbp.append(first["gate"])
         gx, gy = second["gate"]
         vwire(1, gx, gy, gy - 1.0, 0.3)
         via(1, gx, gy - 1.0)
         vbpc.append((gx, gy - 1.0))
+        if kind == "ref":
+            # The reference's drain is VBP, which its sources' gates share
+            vwire(1, second["right"], second["bottom"] + 0.3, first["gate"][1], 0.3)
+            via(1, second["right"], first["gate"][1])
+            reference_drains.append(second["right"])
+            continue
+        assert abs(second["right"] - drains[0]) < 1e-6
+        drains.pop(0)
+        vwire(1, second["right"], second["top"] - 0.3, second["top"] + 0.4, 0.3)
+        stack(second["right"], second["top"] + 0.4, 1, 3)
+        bottom_channel.connect(("feed", kind), second["right"], second["top"] + 0.4)
     x_end = x - MOS_GAP
     hwire(2, vbp[0][1], vbp[0][0], vbp[-1][0])
-    label(2, "VBP", vbp[0][0], vbp[0][1])
+    # VBP's port sits between the reference units' drains, so the E_B servo's 4I runs only between them and no
+    # source's gate sits on a wire that carries it
+    label(2, "VBP", sum(reference_drains) / len(reference_drains), vbp[0][1])
     hwire(2, vbpc[0][1], vbpc[0][0], vbpc[-1][0])
     label(2, "VBPC", vbpc[0][0], vbpc[0][1])
     ring(x_pmos - 1.0, ring_bottom, x_end + 1.0, ring_top, None)
@@ -420,86 +602,96 @@ def main():
     while x < x_end:
         stack(x, y_vdd, 1, 4)
         x += 4.0
-    label(4, "VDD", x_pmos, y_vdd)
+    label(4, "VDD", (x_pmos + x_end) / 2, y_vdd)
 
-    # Place the string segments in ABBA columns; each string runs along its own columns in order, so it is
-    # mirrored about the middle, and every unit boundary falls on a bottom join.
-    y_channel = snap(bands[-1][2].y["YCB"] + 1.8)
-    names = bases["x"] + bases["y"] + ["VCMB"]
-    channel = Tracks(y_channel, names)
-    y_rsil = channel.y["VCMB"] + 2.5
+    # Take the bases up from the networks to their feeds
+    riser_x = {}
+    for net, x in risers.items():
+        riser_x[net] = crossing.take([x + sign * (2.2 + 0.1 * n) for n in range(30) for sign in (1, -1)])
+        vwire(3, riser_x[net], bands[0][1].at(net, riser_x[net]), y_bands_top)
+        for _, middle_tracks, _ in bands:
+            middle_tracks.at(net, riser_x[net])
+            via(2, riser_x[net], middle_tracks.y[net])
+        bottom_channel.connect(("base", net), riser_x[net], y_bands_top)
+
+    # The string array sits on the channel of base and current feeds. The array's height follows from the
+    # channel's rows, so the drops from the array take their heads' height once it is known.
+    y_channel = y_bands_top + 1.5
+    strip = {"x": -1.0, "y": -2.0}  # the string joints' Metal2 below the bottom heads; X's inside Y's
+    for network, node, kind, net, x in taps:
+        bottom_channel.connect((kind, net), x, lambda network=network: y_low + strip[network])
+    vcmb = []
+    for pair in ((0, 1), (slots - 2, slots - 1)):
+        middle = sum(centre_x(s) for s in pair) / 2
+        vcmb.append((pair, crossing.take([middle + 0.05 * n for n in (0, 1, -1, 2, -2, 3, -3, 4, -4)])))
+        bottom_channel.connect(("base", "VCMB"), vcmb[-1][1], lambda: y_low)
+    bottom_channel.label(("base", "VCMB"), "VCMB", middle=True)  # the same wire to both strings' ends
+    rows = bottom_channel.pack(y_channel, +1)
+    y_rsil = rows + 3.7
     length = STRING_L / SEGMENTS
     y_low = y_rsil + (segment.pins[0][0][1] + segment.pins[0][1][1]) / 2
     y_high = y_rsil + (segment.pins[-1][0][1] + segment.pins[-1][1][1]) / 2
-    assert slots % 4 == 0
-
-    def column_x(column):
-        return x_rsil + column * RSIL_PITCH
 
     for column in range(columns):
-        segment.place(column_x(column), y_rsil)
+        segment.place(x_rsil + column * RSIL_PITCH, y_rsil)
     for column, side in ((0, 0.5), (columns - 1, inner_right + 0.5)):
-        centre = column_x(column) + 0.5
+        centre = x_rsil + column * RSIL_PITCH + 0.5
         for y in (y_low, y_high):
             hwire(1, y, centre, side, 0.26)
 
-    for network, offset in (("x", (0, 3)), ("y", (1, 2))):
-        slot = [s for s in range(slots) if s % 4 in offset]
-        assert all(slot[n] + slot[-1 - n] == slots - 1 for n in range(len(slot)))
-        count = len(slot)
-        for n in range(count - 1):
-            a, b = column_x(slot[n] + 1) + 0.5, column_x(slot[n + 1] + 1) + 0.5
-            y = y_high if n % 2 == 0 else y_low
-            if b - a < RSIL_PITCH + 0.01:
-                hwire(1, y, a - 0.35, b + 0.35, 0.26)
-            else:
-                via(1, a, y)
-                via(1, b, y)
-                hwire(2, y, a, b)
-            # Tap the unit boundaries
-            if n % 2 == 0 or (n + 1) % SEGMENTS:
-                continue
-            unit = (n + 1) // SEGMENTS
-            if not TERMINATION_UNITS <= unit <= TERMINATION_UNITS + 5:
-                continue
-            net = bases[network][unit - TERMINATION_UNITS]
-            if b - a < RSIL_PITCH + 0.01:
-                tap = (a + b) / 2
-                vwire(1, tap, y_low, y_rsil - 1.5, 0.3)
-                jog(tap, y_rsil - 1.5, channel.at(net, tap))
-            else:
-                stack(a, y_low, 2, 3)
-                vwire(3, a, y_low, channel.at(net, a))
-                via(2, a, channel.y[net])
-    assert units * SEGMENTS == count
-    for ends in ((0, 1), (slots - 2, slots - 1)):
-        a, b = column_x(ends[0] + 1) + 0.5, column_x(ends[1] + 1) + 0.5
-        hwire(1, y_low, a - 0.35, b + 0.35, 0.26)
-        tap = (a + b) / 2
-        vwire(1, tap, y_low, y_rsil - 1.5, 0.3)
-        jog(tap, y_rsil - 1.5, channel.at("VCMB", tap))
+    # String joints: Metal2 with two-cut vias at every head. The unit's own joint is at the top, the joint
+    # between units (the tap) at the bottom.
+    def joint(a, b, y_head, offset):
+        xa, xb = centre_x(a), centre_x(b)
+        for x in (xa, xb):
+            via2cut(1, x, y_head)
+            vwire(2, x, y_head, y_head + offset)
+        hwire(2, y_head + offset, xa, xb)
 
-    # Take the bases and cascode drains up to the string's channel
-    taken = [x for xs in channel.reach.values() for x in xs] + [x for _, x, _ in drains]
-    for net, x in risers.items():
-        x = next(x + dx for dx in (2.2, 2.9, -2.2, -2.9) if all(abs(x + dx - other) > 1.0 for other in taken))
-        taken.append(x)
-        vwire(3, x, bands[0][1].at(net, x), channel.at(net, x))
-        for _, middle_tracks, _ in bands:
-            middle_tracks.at(net, x)
-            via(2, x, middle_tracks.y[net])
-        via(2, x, channel.y[net])
-    for net, x, y in drains:
-        jog(x, y, channel.at(net, x))
+    for network in ("x", "y"):
+        for n in range(periods):
+            joint(*units[network, n], y_high, 1.0 if network == "x" else 0.0)
+        for node in range(1, periods):
+            joint(*joints[network, node], y_low, strip[network])
+    for pair, x in vcmb:
+        joint(*pair, y_low, 0.0)
+        stack(x, y_low, 2, 3)
+    for network, node, kind, net, x in taps:
+        via(2, x, y_low + strip[network])
+    # Each tap is labelled at the middle of its joint, where its base and current feeds meet the string. XL and XR
+    # are ports, so the V-to-I drive enters there; the other labels name the inner nets at the same place. Magic
+    # gives the wires to an npn13G2 no resistance and joins the bases to the net's named node, so the labels put
+    # the simulated bases at the taps rather than at some far terminal of the net, such as a Y sink's drain.
+    for (network, node), (a, b) in joints.items():
+        if TERMINATION_UNITS <= node <= TERMINATION_UNITS + 5:
+            label(2, bases[network][node - TERMINATION_UNITS], (centre_x(a) + centre_x(b)) / 2, y_low + strip[network])
 
+    # R_deg and R_u units: their joint at the bottom, their ends at the top, each taken up on Metal3 to a wide
+    # track of its net above the array, with two-cut vias all the way, so every unit carries the same joints
+    for (group, n), (a, b) in units.items():
+        if group not in ("D", "U"):
+            continue
+        joint(a, b, y_low, 0.0)
+        for slot, net in zip((a, b), (DEG_ENDS if group == "D" else RU_ENDS)[n]):
+            x = centre_x(slot)
+            via2cut(1, x, y_high)
+            via2cut(2, x, y_high)
+            top_channel.connect(net, x, y_high)
+            if net in ("DEGA", "DEGB", "RUT", "RUB"):
+                top_channel.label(net, net)
+    top_rows = top_channel.pack(y_high + 2.6, +1)
+
+    bottom_channel.draw()
+    top_channel.draw()
+
+    # Feed the bands' tracks
     band_tracks = [(tracks, ()) for band in bands[:-1] for tracks in band]
     band_tracks += [(bands[-1][0], ()), (bands[-1][1], ()), (bands[-1][2], ("XCA", "XCB", "YCA", "YCB"))]
-    for tracks, labels in [(sink_tracks, ()), (source_tracks, ()), (tail_tracks, ())] + band_tracks + \
-            [(channel, ("XL", "XR", "VCMB"))]:
+    for tracks, labels in [(sink_tracks, ()), (source_tracks, ()), (tail_tracks, ("XE", "YE"))] + band_tracks:
         tracks.draw(labels)
 
     # Draw the substrate ring and its Metal4 straps, both on VSS
-    inner_top = y_rsil + length + 2.0
+    inner_top = top_rows + 2.0
     ring(1.0, 1.0, inner_right, inner_top, PSD)
     for x in (0.5, inner_right + 0.5):
         vwire(4, x, 0.5, inner_top + 0.5, 0.8)

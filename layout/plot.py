@@ -32,7 +32,9 @@ def main():
     target = ROOT / "doc" / "core_layout.png"
     print(f"plot: reading {source}")
     cell = gdstk.read_gds(str(source))["core"]
-    figure, axes = plt.subplots(figsize=(5.5, 8), dpi=110)
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    # Eight inches of height, and the width that keeps the block's aspect with room for the legend
+    figure, axes = plt.subplots(figsize=(8 * (x1 - x0) / (y1 - y0) + 1.5, 8), dpi=110)
 
     # Flatten once, then draw each layer
     polygons = cell.get_polygons()
@@ -40,7 +42,6 @@ def main():
         shapes = [p.points for p in polygons if (p.layer, p.datatype) == (layer, datatype)]
         axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none", alpha=alpha, label=name))
 
-    (x0, y0), (x1, y1) = cell.bounding_box()
     axes.set_xlim(x0, x1)
     axes.set_ylim(y0, y1)
     axes.set_aspect("equal")
