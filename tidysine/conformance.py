@@ -77,6 +77,7 @@ def measure(path):
     results = figures(grid, curve) | headroom(settled)
     results["sweep_difference_pct"] = float(100 * np.max(np.abs(difference)) / results["fit_amplitude_v"])
     results["angle_scale_error_pct"] = float(100 * abs(results["fit_scale"] - 1))
+    results["angle_scale_deviation_pct"] = float(100 * (results["fit_scale"] - 1))
     return results
 
 
