@@ -127,22 +127,23 @@ xru6 ru5 ru6 VSS rsil w=1u l=436u
 xru7 ru6 ru7 VSS rsil w=1u l=436u
 xru8 ru7 RUB VSS rsil w=1u l=436u
 
-* V-to-I degeneration R_deg = 2R + 15R/38 = 2.395 R between DEGA and DEGB
-* Whole string units: one in series at each end, and between them one, one, three and five units
+* V-to-I degeneration R_deg = 2R + 12R/31 = 2.387 R between DEGA and DEGB
+* Whole string units: one in series at each end, and between them one, one, three and four units
 * in parallel. The 2.4 R that a unity scale asks for on paper leaves the fitted scale low on
-* average over the corners, mostly from the driver's 1 kOhm against the attenuator.
+* average over the corners, mostly from the driver's 1 kOhm against the attenuator. With the larger
+* V-to-I sinks, whose output conductance is lower, 2.395 R left the scale 0.35 % low; with these 11
+* units the schematic core's scale errors are 0.32 / 0.76 / 0.60 % at tt / slow_cold / fast_hot.
 xrdeg1 DEGA deg_1 VSS rsil w=1u l=436u
 xrdeg2 deg_1 deg_2 VSS rsil w=1u l=436u
 xrdeg3 deg_1 deg_2 VSS rsil w=1u l=436u
 xrdeg4 deg_1 deg_3a VSS rsil w=1u l=436u
 xrdeg5 deg_3a deg_3b VSS rsil w=1u l=436u
 xrdeg6 deg_3b deg_2 VSS rsil w=1u l=436u
-xrdeg7 deg_1 deg_5a VSS rsil w=1u l=436u
-xrdeg8 deg_5a deg_5b VSS rsil w=1u l=436u
-xrdeg9 deg_5b deg_5c VSS rsil w=1u l=436u
-xrdeg10 deg_5c deg_5d VSS rsil w=1u l=436u
-xrdeg11 deg_5d deg_2 VSS rsil w=1u l=436u
-xrdeg12 deg_2 DEGB VSS rsil w=1u l=436u
+xrdeg7 deg_1 deg_4a VSS rsil w=1u l=436u
+xrdeg8 deg_4a deg_4b VSS rsil w=1u l=436u
+xrdeg9 deg_4b deg_4c VSS rsil w=1u l=436u
+xrdeg10 deg_4c deg_2 VSS rsil w=1u l=436u
+xrdeg11 deg_2 DEGB VSS rsil w=1u l=436u
 
 * Layout dummies, every terminal on a supply, so LVS drops them: one string segment at each end of
 * the resistor array, one bipolar unit at each row end, one source at each end of the PMOS row, one

@@ -9,7 +9,7 @@ from pathlib import Path
 import gdstk
 
 # Device sizes (um)
-STRING_W = 1.0          # xrx1..5, xry1..5, xrdeg1..12, xru1..8: rsil string unit R
+STRING_W = 1.0          # xrx1..5, xry1..5, xrdeg1..11, xru1..8: rsil string unit R
 STRING_L = 436.0
 TERMINATION_UNITS = 10  # xrtxl, xrtxr, xrtyl, xrtyr: R_T is this many string units in series
 SEGMENTS = 2            # each string unit is drawn as this many equal series segments
@@ -40,24 +40,25 @@ SOURCE_ORDER = ["xn4", "yn2", "yn5", "xn3", "ref", "ref", "ref", "ref", "yn4", "
 
 # The rsil array, left half from the end to the middle. P is a period of one X and one Y string unit in X Y Y X
 # order (25 periods along each string: 10 termination units, the 5 string units, 10 termination units); D and U
-# are the R_deg units (xrdeg) and the R_u units (xru), each two neighbouring segments. The right half is the mirror
-# image, with D and U units numbered as MIRROR says, so every group's centroid is the array's middle. The middle
-# periods hold the string units and the angle-setting units; that order gives D and U the same second moment
-# about the middle (301.25 slots squared) and the X and Y string units nearly the same (298.25 and 296.25), so a
-# curved gradient moves the ratio R_u/R_deg, which sets the angle scale, not at all and R/R_u, which sets E_B,
-# little.
+# are the R_deg units (xrdeg) and the R_u units (xru), each two neighbouring segments, and d is one segment of the
+# R_deg unit that is split about the middle. The right half is the mirror image, with D and U units numbered as
+# MIRROR says, so every group's centroid is the array's middle. The middle periods hold the string units and the
+# angle-setting units; that order gives D and U nearly the same second moment about the middle (280.07 and 280.25
+# slots squared) and the X and Y string units too (281.45 and 279.45), so a curved gradient moves the ratio
+# R_u/R_deg, which sets the angle scale, and R/R_u, which sets E_B, little.
 ARRAY_LEFT = [("P", n) for n in range(10)] + [
-    ("D", 1), ("P", 10), ("U", 1), ("U", 5), ("D", 2), ("D", 4), ("U", 6), ("D", 7), ("D", 8), ("P", 11),
-    ("D", 5), ("U", 2)]
+    ("U", 1), ("D", 1), ("P", 10), ("D", 2), ("D", 4), ("U", 5), ("P", 11), ("D", 7), ("U", 6), ("D", 8),
+    ("U", 2), ("d", 5)]
 ARRAY_MIDDLE = ("P", 12)
-# R_deg: the series units 1 and 12 and the parallel pair 2 and 3 mirror each other, as do the three-unit leg's
-# ends (4, 6) and the five-unit leg's (7, 11) and (8, 10); 5 and 9 sit next to the middle. R_u: each leg of four
-# is mirrored on itself (1-4, 2-3 and 5-8, 6-7), so neither leg tilts.
-MIRROR = {"D": {1: 12, 2: 3, 4: 6, 5: 9, 7: 11, 8: 10}, "U": {1: 4, 2: 3, 5: 8, 6: 7}}
+# R_deg: the series units 1 and 11 and the parallel pair 2 and 3 mirror each other, as do the three-unit leg's
+# ends (4, 6) and the four-unit leg's (7, 10) and (8, 9). Eleven units leave one unmirrored: the three-unit leg's
+# middle unit 5 has a segment either side of the middle period. R_u: each leg of four is mirrored on itself (1-4,
+# 2-3 and 5-8, 6-7), so neither leg tilts.
+MIRROR = {"D": {1: 11, 2: 3, 4: 6, 7: 10, 8: 9}, "U": {1: 4, 2: 3, 5: 8, 6: 7}}
 # Each unit's two ends, (left column, right column)
 DEG_ENDS = {1: ("DEGA", "deg_1"), 2: ("deg_1", "deg_2"), 3: ("deg_1", "deg_2"), 4: ("deg_1", "deg_3a"),
-            5: ("deg_3a", "deg_3b"), 6: ("deg_3b", "deg_2"), 7: ("deg_1", "deg_5a"), 8: ("deg_5a", "deg_5b"),
-            9: ("deg_5b", "deg_5c"), 10: ("deg_5c", "deg_5d"), 11: ("deg_5d", "deg_2"), 12: ("deg_2", "DEGB")}
+            5: ("deg_3a", "deg_3b"), 6: ("deg_3b", "deg_2"), 7: ("deg_1", "deg_4a"), 8: ("deg_4a", "deg_4b"),
+            9: ("deg_4b", "deg_4c"), 10: ("deg_4c", "deg_2"), 11: ("deg_2", "DEGB")}
 RU_ENDS = {1: ("RUT", "ru1"), 2: ("ru1", "ru2"), 3: ("ru2", "ru3"), 4: ("ru3", "RUB"),
            5: ("RUT", "ru5"), 6: ("ru5", "ru6"), 7: ("ru6", "ru7"), 8: ("ru7", "RUB")}
 
@@ -309,6 +310,8 @@ def array_plan():
     """The rsil array's slots: {(group, unit): (left slot, right slot)} with group x, y, D or U, and the order."""
     def mirrored(block):
         kind, n = block
+        if kind == "d":
+            return block
         return (kind, 2 * TERMINATION_UNITS + 4 - n) if kind == "P" else (kind, MIRROR[kind][n])
 
     blocks = ARRAY_LEFT + [ARRAY_MIDDLE] + [mirrored(block) for block in reversed(ARRAY_LEFT)]
@@ -318,6 +321,9 @@ def array_plan():
             units["x", n] = (slot, slot + 3)
             units["y", n] = (slot + 1, slot + 2)
             slot += 4
+        elif kind == "d":
+            units["D", n] = units.get(("D", n), ()) + (slot,)
+            slot += 1
         else:
             units[kind, n] = (slot, slot + 1)
             slot += 2
@@ -325,6 +331,12 @@ def array_plan():
     for group in ("x", "y", "D", "U"):
         slots = [s for (g, _), pair in units.items() if g == group for s in pair]
         assert abs(sum(slots) / len(slots) - (slot - 1) / 2) < 1e-9, group
+    # R_u/R_deg sets the angle scale, so their second moments about the middle stay close too
+    moment = {}
+    for group in ("D", "U"):
+        slots = [s for (g, _), pair in units.items() if g == group for s in pair]
+        moment[group] = sum((s - (slot - 1) / 2) ** 2 for s in slots) / len(slots)
+    assert abs(moment["D"] / moment["U"] - 1) < 0.002, moment
     assert sorted(s for pair in units.values() for s in pair) == list(range(slot))
     return units, slot
 
@@ -357,7 +369,24 @@ def main():
     x_npn = 16.0
     x_npn_end = x_npn + (len(upper) + 1.5) * NPN_PITCH
     x_first = x_npn_end + 8.0
-    sink_feeds = {net: crossing.take([x_npn_end + 2.8 + n * DROP_GAP]) for n, net in enumerate(("YL", "YR"))}
+
+    # The sinks of the Y string ends, on the bottom row. The Y sink feeds keep clear of the sinks' drain jogs,
+    # which rise to the sinks' tracks on Metal3 too.
+    order = []
+    for n in range(16):
+        order.append("YR" if n in (1, 4, 7, 10, 13) else "YL")
+    order[15] = "YL"
+    order = order + ["YR" if n == 15 else order[n] for n in reversed(range(16))]
+    assert order.count("YL") == SINK_LEFT and order.count("YR") == SINK_RIGHT
+    sink_order = ["dummy"] + order + ["dummy"]
+    sink_pitch = sink.width + MOS_GAP
+    x_sink = (inner_right + 1.0 - (len(sink_order) * sink_pitch - MOS_GAP)) / 2
+    drain_pin = (sink.pins[-1][0][0] + sink.pins[-1][1][0]) / 2
+    sink_drains = [x_sink + n * sink_pitch + drain_pin for n, net in enumerate(sink_order) if net != "dummy"]
+    sink_feeds = {}
+    for n, net in enumerate(("YL", "YR")):
+        candidates = [x_npn_end + 2.8 + n * DROP_GAP + 0.1 * k for k in range(30)]
+        sink_feeds[net] = crossing.take([x for x in candidates if min(abs(x - d) for d in sink_drains) >= DROP_GAP])
 
     # Plan the string taps. Node j of a string joins its units j - 1 and j at the bottom; the nodes from
     # TERMINATION_UNITS on are the network's bases. Each tap has two Metal3 drops from the joint: one to the base
@@ -377,20 +406,12 @@ def main():
             for kind in ("base", "feed"):
                 taps.append((network, node, kind, net, crossing.take(candidates)))
 
-    # Place the sinks of the Y string ends on the bottom row
+    # Place the sinks
     y_sink = 3.0
     sink_tracks = Tracks(y_sink + sink.height + 1.6, ["YR", "YL"])
-    order = []
-    for n in range(16):
-        order.append("YR" if n in (1, 4, 7, 10, 13) else "YL")
-    order[15] = "YL"
-    order = order + ["YR" if n == 15 else order[n] for n in reversed(range(16))]
-    assert order.count("YL") == SINK_LEFT and order.count("YR") == SINK_RIGHT
-    order = ["dummy"] + order + ["dummy"]
-    pitch = sink.width + MOS_GAP
-    x = (inner_right + 1.0 - (len(order) * pitch - MOS_GAP)) / 2
+    x = x_sink
     vbn = []
-    for net in order:
+    for net in sink_order:
         unit = sink.place(x, y_sink, "bottom")
         vwire(1, unit["left"], 0.5, unit["bottom"] + 0.3, 0.3)
         if net == "dummy":
@@ -400,11 +421,12 @@ def main():
             vwire(1, unit["right"], unit["top"] - 0.3, unit["top"] + 0.4, 0.3)
             jog(unit["right"], unit["top"] + 0.4, sink_tracks.at(net, unit["right"]))
             via(1, *unit["gate"])
+            assert abs(unit["right"] - sink_drains.pop(0)) < 1e-6
             vbn.append(unit["gate"])
-        x += pitch
+        x += sink_pitch
     hwire(2, vbn[0][1], vbn[0][0], vbn[-1][0])
     label(2, "VBN", vbn[0][0], vbn[0][1])
-    box(TGO, x - len(order) * pitch - 0.4, y_sink - 1.3, x - MOS_GAP + 0.4, y_sink + sink.height + 0.6)
+    box(TGO, x - len(sink_order) * sink_pitch - 0.4, y_sink - 1.3, x - MOS_GAP + 0.4, y_sink + sink.height + 0.6)
 
     # Place the tails and their degeneration, ABBA
     y_tail = 13.0
@@ -671,7 +693,8 @@ def main():
     for (group, n), (a, b) in units.items():
         if group not in ("D", "U"):
             continue
-        joint(a, b, y_low, 0.0)
+        # The split unit's joint runs above the heads, clear of the middle period's
+        joint(a, b, y_low, 0.0 if b == a + 1 else 1.0)
         for slot, net in zip((a, b), (DEG_ENDS if group == "D" else RU_ENDS)[n]):
             x = centre_x(slot)
             via2cut(1, x, y_high)
