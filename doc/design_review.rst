@@ -187,3 +187,121 @@ review by hand calculation (the 2.6 % of DR23 and the 0.235 V of DR24).
      - minor
      - A VREF detector with its own threshold (first circuit).
      - bench powerup, VREF-absent segment
+
+The third version of the plan was reviewed in the same way against the 30 mismatch samples of the
+clean-clone CI run of commit 31fbb77, with the network law worked on 30 seeded dies with the kit's
+npn13G2 area spread. The trims of DR27, DR37 and DR38 and the cosine output of DR40 belong to later
+phases, and their rows say so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR27
+     - Under the kit's npn13G2 area spread (10 % an instance) the untrimmed die misses the
+       amplitude and zero-crossing rows: amplitude sigma 0.110 V (23 of 30 samples outside
+       +-3 %), zero crossing sigma 6.5 deg (30 of 30 outside +-0.5 deg), output offset sigma
+       63 mV. Only conformance after the fit was judged on the samples.
+     - serious
+     - Trims set by a production test through the test bus (later phase). The untrimmed spread
+       is printed for every sample.
+     - the conformance post prints each sample's untrimmed figures and ``tidysine.spread``
+       tables them (README); the trim rows are not built yet (``signoff/pending``)
+   * - DR28
+     - R_deg, R_u and the sources' reference sat outside the drawn core, unmatched, and the E_B
+       servo's offset counted at full weight against 75 mV. Angle scale error on the samples up
+       to 7.6 %.
+     - serious
+     - R_deg and two legs of four R_u are string units in the core's array with the strings'
+       centroid, the reference is four cascoded units in the middle of the sources' row, and the
+       servo forces VREF/2 across the legs.
+     - ``layout/core.py`` (its centroid and second-moment checks); the untrimmed scale spread on
+       the samples; DRC and LVS of ``signoff/core.toml``
+   * - DR29
+     - VCMB followed VREF, so when VREF sagged the tails lost drain voltage while the fold
+       replicas kept their current: network V_CE 1.93 V at fast_hot with VREF at 1.0 V, 2.12 V
+       for a 1 us fall. The detector tripped at 0.55 to 0.8 V.
+     - serious
+     - See "Network V_CE when VREF sags" in the design notes for the fix taken and its figures.
+     - project rows vref_sag_vce (bench vref_sag), peak_vce and powerup_vce
+   * - DR30
+     - The control amplifier's 1/10 um PMOS pair left its 5 uA tail in triode at every corner.
+     - serious
+     - An NMOS input pair whose tail keeps its saturation margin.
+     - loop_ac prints ctrlamp_headroom_v; project row ctrlamp_headroom
+   * - DR31
+     - The V-to-I drive and the Y sinks reached the strings on metal that also fed the end bases,
+       about 1 deg at the end positions.
+     - serious
+     - Each string node has separate drops for its base feed and its current feed, and the
+       string nets are labelled at their joints; two-cut vias at segment joints.
+     - core_conformance with wire resistance in ``signoff/core.toml``
+   * - DR32
+     - The extracted core had wire capacitance only.
+     - serious
+     - ``parasitics = "rc"`` in ``signoff/core.toml``; the conformance deck uses KLU, with which
+       the rc netlist's operating point converges in seconds.
+     - ``signoff/core.toml``; ``signoff/tidysine.toml`` keeps capacitance only for CI's time
+       (``signoff/pending``)
+   * - DR33
+     - String sources in string order tilted both strings under a linear gradient.
+     - minor
+     - X sources at slots 0, 3, 5, 6 and Y at 1, 2, 4, 7 of the eight, with the reference in the
+       middle; zero first moment on both strings.
+     - the check in ``layout/core.py``
+   * - DR34
+     - The model's alpha ignored VREF, although E_B = VREF/16.
+     - serious
+     - alpha scaled by VREF over its nominal value in the model and in its fit.
+     - ``tests/test_model.py``: the compiled model at VREF 1.08 and 1.32 V against equation A.9
+   * - DR35
+     - The reset test passed outputs stuck high and wrong reset values, and drove two TSEL values.
+     - serious
+     - Every output exactly 0 while each clear is held, all four TSEL values, one enable at a
+       time.
+     - planted fault test_enable_reset_value, failing spec:logic_reset
+   * - DR36
+     - The model drew a fixed 1.4 mA from VDD.
+     - minor
+     - A fixed share and a tail share that goes as VREF over eta, both fitted on the model bench.
+     - the model bench prints transistor_supply_ma and model_supply_ma; ``tests/test_model.py``
+   * - DR37
+     - Trim codes set at 27 C do not hold over temperature unless each trim follows its error's
+       law, and the MOS part of the angle offset (about 3.5 deg sigma) does not follow T.
+     - fatal
+     - The MOS part brought under 0.7 deg sigma (V-to-I servo and sinks resized); trims with
+       temperature laws in a later phase.
+     - the diagnostic runs with the npn at its nominal area (design notes, "The V-to-I stage's
+       servo mismatch moved the angle"); the trim rows are not built yet
+   * - DR38
+     - The npn's own angle-scale spread (2.3 % sigma) needs a scale trim.
+     - fatal
+     - TRIM_SCALE in a later phase.
+     - not built yet (``signoff/pending``)
+   * - DR39
+     - Eight R_u in series cannot feed a four-unit reference.
+     - serious
+     - Two parallel legs of four R_u, 2I each.
+     - ebgen_start and ebgen_ac with the legs and the four reference units as loads; the
+       conformance figures
+   * - DR40
+     - Switching the cosine's tail from VSS would dump its gate charge onto VCTL.
+     - serious
+     - The cosine network runs with the bias, and COSEN gates only its fold and buffer (later
+       phase).
+     - not built yet (``signoff/pending``)
+   * - DR41
+     - CI would pass 30 minutes with 30 trim samples, the cosine and the block configurations.
+     - serious
+     - 10 trim samples in CI, the rest in a make target; short block benches.
+     - CI's own time at each landing (README)
+   * - DR42
+     - The largest gain code at fast_hot would reach the clamp knee; a DAC at VSUM needs 25 MOhm.
+     - minor
+     - Clamp knee and DAC impedance with the trims (later phase).
+     - not built yet (``signoff/pending``)
