@@ -44,6 +44,26 @@ c5 n5 VSS 60f
 cr end_r VSS 60f
 .ends string_load
 
+* The core's four cascoded reference units and two legs of four R_u, the servo's real load
+.subckt core_reference VDD VBP VBPC RUT RUB VSS
+xmsr1 rc1 VBP VDD VDD sg13_hv_pmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xmcr1 VBP VBPC rc1 VDD sg13_hv_pmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xmsr2 rc2 VBP VDD VDD sg13_hv_pmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xmcr2 VBP VBPC rc2 VDD sg13_hv_pmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xmsr3 rc3 VBP VDD VDD sg13_hv_pmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xmcr3 VBP VBPC rc3 VDD sg13_hv_pmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xmsr4 rc4 VBP VDD VDD sg13_hv_pmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xmcr4 VBP VBPC rc4 VDD sg13_hv_pmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xru1 RUT ru1 VSS rsil w=1u l=436u
+xru2 ru1 ru2 VSS rsil w=1u l=436u
+xru3 ru2 ru3 VSS rsil w=1u l=436u
+xru4 ru3 RUB VSS rsil w=1u l=436u
+xru5 RUT ru5 VSS rsil w=1u l=436u
+xru6 ru5 ru6 VSS rsil w=1u l=436u
+xru7 ru6 ru7 VSS rsil w=1u l=436u
+xru8 ru7 RUB VSS rsil w=1u l=436u
+.ends core_reference
+
 * Supplies and inputs
 vdd vdd 0 {vdd}
 vddl vddl 0 {vdd}
@@ -57,6 +77,7 @@ venb enb 0 0
 xnorm vdd 0 vddd vref en enb vbp_n vbpc_n vbn_n vbpp_n vbpf_n vbnp_n vcasp_n vcmb_n vcmi_n rut_n rub_n ok_n vok_n
 + gi_n fi_n gp_n fp_n cmi_in_n cmb_in_n ebgen
 xloadn vddl 0 vbp_n vbn_n vbpp_n vbnp_n vcasp_n vcmb_n vcmi_n ebgen_load
+xrefn vdd vbp_n vbpc_n rut_n rub_n 0 core_reference
 
 * Attenuator on VCMI, its inputs at the common mode through the driver's 1 kOhm a line
 vcm cm 0 1.0
@@ -78,6 +99,7 @@ vinj_p_n fp_n gp_n dc 0 ac 0
 xtest vdd 0 vddd vref en enb vbp_t vbpc_t vbn_t vbpp_t vbpf_t vbnp_t vcasp_t vcmb_t vcmi_t rut_t rub_t ok_t vok_t
 + gi_t fi_t gp_t fp_t vcmi_t vcmb_t ebgen
 xloadt vddl 0 vbp_t vbn_t vbpp_t vbnp_t vcasp_t vcmb_t vcmi_t ebgen_load
+xreft vdd vbp_t vbpc_t rut_t rub_t 0 core_reference
 rinpt cm inp_t 1k
 rinnt cm inn_t 1k
 xattt inp_t inn_t vcmi_t a_t b_t 0 attenuator
@@ -98,8 +120,10 @@ echo "running the operating point and the loop gains"
 
 * Find every operating point by a transient with the supplies ramped in 2 us
 * Newton iteration from zero does not converge here, and at slow_cold gmin stepping ends in a dead
-* bias. A 10 ns step gives the bias of a 2 ns step to within 0.1 mV at a sixth of the cost.
-optran 1 0 0 10n 5u 2u
+* bias. With the core's reference units and R_u legs as the load, Newton iteration at slow_cold
+* converged to the dead bias from the second AC run on, so it is skipped. A 10 ns step gives the
+* bias of a 2 ns step to within 0.1 mV at a sixth of the cost.
+optran 0 0 0 10n 5u 2u
 
 * Keep each AC run's operating point, so the bias is read without a run of its own
 option keepopinfo

@@ -35,6 +35,26 @@ xla2 VCMI at1 VSS rppd w=1u l=306u
 vat at1 VSS {vatt}
 .ends ebgen_load
 
+* The core's four cascoded reference units and two legs of four R_u, the servo's real load
+.subckt core_reference VDD VBP VBPC RUT RUB VSS
+xmsr1 rc1 VBP VDD VDD sg13_hv_pmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xmcr1 VBP VBPC rc1 VDD sg13_hv_pmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xmsr2 rc2 VBP VDD VDD sg13_hv_pmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xmcr2 VBP VBPC rc2 VDD sg13_hv_pmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xmsr3 rc3 VBP VDD VDD sg13_hv_pmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xmcr3 VBP VBPC rc3 VDD sg13_hv_pmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xmsr4 rc4 VBP VDD VDD sg13_hv_pmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xmcr4 VBP VBPC rc4 VDD sg13_hv_pmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xru1 RUT ru1 VSS rsil w=1u l=436u
+xru2 ru1 ru2 VSS rsil w=1u l=436u
+xru3 ru2 ru3 VSS rsil w=1u l=436u
+xru4 ru3 RUB VSS rsil w=1u l=436u
+xru5 RUT ru5 VSS rsil w=1u l=436u
+xru6 ru5 ru6 VSS rsil w=1u l=436u
+xru7 ru6 ru7 VSS rsil w=1u l=436u
+xru8 ru7 RUB VSS rsil w=1u l=436u
+.ends core_reference
+
 * Start a: supplies up, enable released at 1 us, VCMI sinking 17.5 uA
 vdda vdda 0 {vdd}
 vdla vdla 0 {vdd}
@@ -47,6 +67,7 @@ ren en_s en_a 1k
 renb enb_s enb_a 1k
 xeba vdda 0 vddda vref_a en_a enb_a vbp_a vbpc_a vbn_a vbpp_a vbpf_a vbnp_a vcasp_a vcmb_a vcmi_a rut_a rub_a ok_a vok_a
 + s1_a s1_a s2_a s2_a vcmi_a vcmb_a ebgen
+xra vdda vbp_a vbpc_a rut_a rub_a 0 core_reference
 xla vdla 0 vbp_a vbn_a vbpp_a vbnp_a vcasp_a vcmb_a vcmi_a ebgen_load vatt=2.0
 
 * Start b: VDDD up, enable follows VDD, VDD ramped over 10 us from 1 us, VCMI sourcing 7.5 uA
@@ -59,6 +80,7 @@ renbb vddb en_b 1k
 renbbb enb_b 0 1k
 xebb vddb 0 vdddb vref_b en_b enb_b vbp_b vbpc_b vbn_b vbpp_b vbpf_b vbnp_b vcasp_b vcmb_b vcmi_b rut_b rub_b ok_b vok_b
 + s1_b s1_b s2_b s2_b vcmi_b vcmb_b ebgen
+xrb vddb vbp_b vbpc_b rut_b rub_b 0 core_reference
 xlb vdlb 0 vbp_b vbn_b vbpp_b vbnp_b vcasp_b vcmb_b vcmi_b ebgen_load vatt=1.0
 
 * Start c: as a, with VREF held at 0 through 1 kOhm
@@ -67,10 +89,19 @@ vdddc vdddc 0 {vddd}
 rrefc vref_c 0 1k
 xebc vddc 0 vdddc vref_c en_a enb_a vbp_c vbpc_c vbn_c vbpp_c vbpf_c vbnp_c vcasp_c vcmb_c vcmi_c rut_c rub_c ok_c vok_c
 + s1_c s1_c s2_c s2_c vcmi_c vcmb_c ebgen
+xrc vddc vbp_c vbpc_c rut_c rub_c 0 core_reference
 xlc vddc 0 vbp_c vbn_c vbpp_c vbnp_c vcasp_c vcmb_c vcmi_c ebgen_load vatt=2.0
 
+* Start d: as a, with the I servo opened and its follower gate swept up and down, to find the I check's trip
+vddd4 vddd4 0 {vdd}
+vgd gate_d 0 pwl(0 0 1u 0 2u 1.0 16u 1.9 30u 1.0)
+xebd vddd4 0 vddda vref_a en_a enb_a vbp_d vbpc_d vbn_d vbpp_d vbpf_d vbnp_d vcasp_d vcmb_d vcmi_d rut_d rub_d ok_d vok_d
++ s1o_d gate_d s2_d s2_d vcmi_d vcmb_d ebgen
+xrd vddd4 vbp_d vbpc_d rut_d rub_d 0 core_reference
+xld vddd4 0 vbp_d vbn_d vbpp_d vbnp_d vcasp_d vcmb_d vcmi_d ebgen_load vatt=2.0
+
 * Resistor replicas at the working voltages give the targets
-vru ru_top 0 0.075
+vru ru_top 0 0.15
 vrum ru_top ru_in 0
 xru ru_in 0 0 rsil w=1u l=436u
 vrp rp_top 0 1.2
@@ -88,18 +119,25 @@ save v(vref_a) v(vref_b) v(rut_a) v(rut_b) v(xeba.rpt) v(xebb.rpt) v(ok_a) v(ok_
 + v(vbp_a) v(vbn_a) v(vbpp_a) v(vbnp_a) v(vcasp_a) v(vcmb_a) v(vcmi_a) v(vcmi_b) v(xeba.ref_high) v(xeba.ref_low) v(xeba.casp_top)
 + v(xla.fs1) v(xla.fs2) v(xla.fs3) v.xla.vdp#branch v.xla.vdn#branch v.xla.vdpp#branch v.xla.vdnp#branch i(vrum) i(vrpm) i(vrefa) v(vddb)
 + v(rut_c) v(xebc.rpt) v(xebc.bad_i) v(xebc.bad_p) v(xebc.vref_low)
++ v(rub_a) v(rub_b) v(rub_c) v(rut_d) v(rub_d) v(xebd.bad_i) v(vddd4) v(ok_d)
 + @n.xeba.xms1.nsg13_hv_nmos[ids] @n.xeba.xms2.nsg13_hv_nmos[ids] @n.xeba.xfn.nsg13_hv_pmos[ids] @n.xeba.xfnp.nsg13_hv_pmos[ids]
 + @n.xeba.xa1t.nsg13_hv_pmos[ids] @n.xeba.xa1f.nsg13_hv_pmos[ids] @n.xeba.xa2t.nsg13_hv_nmos[ids] @n.xeba.xrf.nsg13_hv_pmos[ids]
 + @n.xeba.xb1t.nsg13_hv_pmos[ids] @n.xeba.xb1f.nsg13_hv_pmos[ids] @n.xeba.xb1e.nsg13_hv_nmos[ids] @n.xebb.xb1e.nsg13_hv_nmos[ids]
 + @n.xeba.xb2t.nsg13_hv_pmos[ids] @n.xeba.xb2f.nsg13_hv_pmos[ids] @n.xeba.xb2e.nsg13_hv_nmos[ids]
 + @n.xeba.xcs1.nsg13_hv_pmos[ids] @n.xeba.xcs3.nsg13_hv_nmos[ids] @n.xeba.xk1t.nsg13_hv_pmos[ids] @n.xeba.xk1f.nsg13_hv_pmos[ids]
 + @n.xeba.xk2t.nsg13_hv_nmos[ids] @n.xeba.xk2f.nsg13_hv_nmos[ids] @n.xeba.xs1a.nsg13_hv_pmos[ids] @n.xeba.xs2a.nsg13_hv_pmos[ids]
-+ @n.xeba.xvd1.nsg13_hv_pmos[ids] @n.xeba.xvr1.nsg13_hv_pmos[ids]
++ @n.xeba.xvd1.nsg13_hv_pmos[ids] @n.xeba.xvrp1.nsg13_hv_pmos[ids] @n.xeba.xvrpo.nsg13_hv_pmos[ids] @n.xeba.xvrt.nsg13_hv_pmos[ids]
++ @n.xeba.xvrf.nsg13_hv_pmos[ids] v(xeba.bandgap) v(xebc.bandgap) @n.xeba.xms1.nsg13_hv_nmos[ids]
+* Newton iteration, gmin stepping and source stepping, then a transient with the supplies ramped in 2 us
+* At slow_cold the first three stall on the Brokaw cell's npn at zero current, and only the ramped
+* transient finds the powered-down bias. At tt the ramped transient stalls at its first point, with
+* every source at zero, and source stepping finds the bias.
+optran 1 1 1 10n 5u 2u
 echo "running the three starts"
 tran 10n 30u
 
-* Take the targets from the replicas
-let r_u = 0.075/i(vrum)[0]
+* Take the targets from the replicas, I from the legs as (RUT - RUB)/(8 R_u)
+let r_u = 0.15/i(vrum)[0]
 let r_p = 1.2/i(vrpm)[0]
 let n = length(time) - 1
 let vra = v(vref_a)[n]
@@ -110,9 +148,9 @@ let ipt_a = vra/r_p
 let ipt_b = vrb/r_p
 
 * Find the last time either current was more than 1 % off
-let erra = abs(v(rut_a)/r_u/it_a - 1)
+let erra = abs((v(rut_a) - v(rub_a))/(8*r_u)/it_a - 1)
 let errpa = abs(v(xeba.rpt)/r_p/ipt_a - 1)
-let errb = abs(v(rut_b)/r_u/it_b - 1)
+let errb = abs((v(rut_b) - v(rub_b))/(8*r_u)/it_b - 1)
 let errpb = abs(v(xebb.rpt)/r_p/ipt_b - 1)
 let ka = errpa gt erra
 let kb = errpb gt errb
@@ -150,7 +188,7 @@ end
 * Check that BIAS_OK stays low without VREF
 meas tran ok_c_max max v(ok_c) from=2u to=30u
 let bias_ok_without_vref_v = v(ok_c)[n]
-let i_without_vref_ua = v(rut_c)[n]/r_u*1e6
+let i_without_vref_ua = (v(rut_c)[n] - v(rub_c)[n])/(8*r_u)*1e6
 let ip_without_vref_ua = v(xebc.rpt)[n]/r_p*1e6
 let bad_i_without_vref_v = v(xebc.bad_i)[n]
 let bad_p_without_vref_v = v(xebc.bad_p)[n]
@@ -162,6 +200,18 @@ echo "ip_without_vref_ua = $&ip_without_vref_ua"
 echo "bad_i_without_vref_v = $&bad_i_without_vref_v"
 echo "bad_p_without_vref_v = $&bad_p_without_vref_v"
 echo "vref_low_without_vref_v = $&vref_low_without_vref_v"
+
+* Read the I check's trip on copy d, with I rising and with it falling
+let i_d_pct = 100*(v(rut_d) - v(rub_d))/(8*r_u)/it_a
+let bad_i_d = v(xebd.bad_i)/v(vddd4)
+meas tran t_check_rise when bad_i_d=0.5 fall=1
+meas tran t_check_fall when bad_i_d=0.5 rise=1 from=16u
+meas tran i_check_rising_pct find i_d_pct at=t_check_rise
+meas tran i_check_falling_pct find i_d_pct at=t_check_fall
+let i_check_trip_pct = (i_check_rising_pct + i_check_falling_pct)/2
+echo "i_check_rising_pct = $&i_check_rising_pct"
+echo "i_check_falling_pct = $&i_check_falling_pct"
+echo "i_check_trip_pct = $&i_check_trip_pct"
 
 * Report currents and levels of copy a
 let i_target_ua = it_a*1e6
@@ -259,7 +309,17 @@ let i_start2_pullup_ua = abs(@n.xeba.xs2a.nsg13_hv_pmos[ids][n])*1e6
 echo "i_start2_pullup_ua = $&i_start2_pullup_ua"
 let i_vddd_detect_ua = abs(@n.xeba.xvd1.nsg13_hv_pmos[ids][n])*1e6
 echo "i_vddd_detect_ua = $&i_vddd_detect_ua"
-let i_vref_detect_ua = abs(@n.xeba.xvr1.nsg13_hv_pmos[ids][n])*1e6
-echo "i_vref_detect_ua = $&i_vref_detect_ua"
+let i_vref_detect_cell_ua = abs(@n.xeba.xvrp1.nsg13_hv_pmos[ids][n])*1e6
+echo "i_vref_detect_cell_ua = $&i_vref_detect_cell_ua"
+let i_vref_detect_output_ua = abs(@n.xeba.xvrpo.nsg13_hv_pmos[ids][n])*1e6
+echo "i_vref_detect_output_ua = $&i_vref_detect_output_ua"
+let i_vref_detect_tail_ua = abs(@n.xeba.xvrt.nsg13_hv_pmos[ids][n])*1e6
+echo "i_vref_detect_tail_ua = $&i_vref_detect_tail_ua"
+let i_vref_detect_stage2_ua = abs(@n.xeba.xvrf.nsg13_hv_pmos[ids][n])*1e6
+echo "i_vref_detect_stage2_ua = $&i_vref_detect_stage2_ua"
+let bandgap_v = v(xeba.bandgap)[n]
+echo "bandgap_v = $&bandgap_v"
+let bandgap_without_vref_v = v(xebc.bandgap)[n]
+echo "bandgap_without_vref_v = $&bandgap_without_vref_v"
 .endc
 .end

@@ -51,8 +51,9 @@ iprobe_ti 0 tail_ti dc 0 ac 1
 * Newton iteration from zero fails on NaN from the npn13G2 self-heating model. It must still run
 * first: with it skipped (optran 0 ...) the transient itself starts from that NaN and stops.
 * Keep the 2 ns step: with 10 ns the crossovers moved by 13 % and the normal-mode margin by 0.24 deg
-* at tt. A 5 us run gives the margins of a 10 us run to 0.002 deg.
-optran 1 0 0 2n 5u 2u
+* at tt. The run lasts 10 us, because the control amplifier's first stage slews VCTL at about
+* 0.6 V/us once BIAS_OK rises, which a 5 us run does not always cover.
+optran 1 0 0 2n 10u 2u
 
 * Keep the AC run's operating point, so the bias is read without a run of its own
 option keepopinfo
@@ -75,6 +76,25 @@ foreach copy normv normi testv testi
     set live = 0
   end
 end
+
+* Saturation margin of the control amplifier's tail, V_DS - V_DSAT, the worst of the four copies
+let margin_normv = @n.xnormv.xdut.xctrlamp.xmt.nsg13_hv_nmos[vds] - @n.xnormv.xdut.xctrlamp.xmt.nsg13_hv_nmos[vdss]
+let margin_normi = @n.xnormi.xdut.xctrlamp.xmt.nsg13_hv_nmos[vds] - @n.xnormi.xdut.xctrlamp.xmt.nsg13_hv_nmos[vdss]
+let margin_testv = @n.xtestv.xdut.xctrlamp.xmt.nsg13_hv_nmos[vds] - @n.xtestv.xdut.xctrlamp.xmt.nsg13_hv_nmos[vdss]
+let margin_testi = @n.xtesti.xdut.xctrlamp.xmt.nsg13_hv_nmos[vds] - @n.xtesti.xdut.xctrlamp.xmt.nsg13_hv_nmos[vdss]
+let ctrlamp_tail_ua = 1e6*@n.xnormv.xdut.xctrlamp.xmt.nsg13_hv_nmos[ids]
+let ctrlamp_headroom_v = margin_normv
+if margin_normi < ctrlamp_headroom_v
+  let ctrlamp_headroom_v = margin_normi
+end
+if margin_testv < ctrlamp_headroom_v
+  let ctrlamp_headroom_v = margin_testv
+end
+if margin_testi < ctrlamp_headroom_v
+  let ctrlamp_headroom_v = margin_testi
+end
+echo "ctrlamp_tail_ua = $&ctrlamp_tail_ua"
+echo "ctrlamp_headroom_v = $&ctrlamp_headroom_v"
 let vctl_normal_v = v(amp_nv)
 let vctl_test_v = v(amp_tv)
 print vctl_normal_v vctl_test_v

@@ -67,10 +67,12 @@ xc2 S2_OUT VSS cap_cmim w=36u l=36u ; 2 pF dominant pole
 xfnp VBNP VBPP VDD VDD sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; VBPP unit
 xmbnp VBNP VBNP VSS VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; VBNP unit
 
-* Buffer the common-mode references set by I_P/10
+* Buffer the common-mode references
 * CMI_IN and CMB_IN are the buffers' feedback inputs, tied to VCMI and VCMB outside so the loop bench can open them.
+* VCMI comes from I_P/10 and follows VREF. VCMB is 25/19 of bandgap, so it stays near 1.4 V while VREF
+* sags and the network emitters keep the tails' drain voltage.
 xrf ref_high VBPP VDD VDD sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; VBPP unit
-* Seven 40k units, four above the VCMI tap and three below it
+* Seven 40k units, four above the VCMI tap and three below it, 1.4 V at the top
 xrc1 ref_high ref_1 VSS rppd w=1u l=77.6u b=1
 xrc2 ref_1 ref_2 VSS rppd w=1u l=77.6u b=1
 xrc3 ref_2 ref_3 VSS rppd w=1u l=77.6u b=1
@@ -88,14 +90,16 @@ xb1f VCMI VBPP VDD VDD sg13_hv_pmos w=4u l=2u ng=1 m=2 as=1.36p ad=1.36p ps=8.68
 xc3 VCMI cmi_comp cap_cmim w=26u l=26u ; 1 pF Miller
 xr3 cmi_comp cmi_out VSS rppd w=1u l=20u ; 5k zero nulling
 xb2t tail_cmb VBPP VDD VDD sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; I_P/20
-xb2a cmb_mir CMB_IN tail_cmb tail_cmb sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; input pair
-xb2b cmb_out ref_high tail_cmb tail_cmb sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; input pair
+xb2a cmb_mir cmb_tap tail_cmb tail_cmb sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; input pair, on 19/25 of VCMB
+xb2b cmb_out bandgap tail_cmb tail_cmb sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; input pair, on bandgap rather than the VREF ladder
 xb2c cmb_mir cmb_mir VSS VSS sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; mirror
 xb2d cmb_out cmb_mir VSS VSS sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; mirror
 xb2e VCMB cmb_out VSS VSS sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; sink
-xb2f VCMB VBPP VDD VDD sg13_hv_pmos w=4u l=2u ng=1 m=6 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; source, 30 uA plus 2.5 uA from R_s
+xb2f VCMB VBPP VDD VDD sg13_hv_pmos w=4u l=2u ng=1 m=6 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; source, 30 uA plus 2.5 uA from R_s, less 5 uA into the gain divider
 xc4 VCMB cmb_comp cap_cmim w=26u l=26u ; 1 pF Miller
 xr4 cmb_comp cmb_out VSS rppd w=1u l=20u ; 5k zero nulling
+xcg1 CMB_IN cmb_tap VSS rppd w=1u l=40u b=5 ; six 10k segments above the tap, gain 25/19
+xcg2 cmb_tap VSS VSS rppd w=1u l=40u b=18 ; nineteen segments, 5 uA in all
 
 * Hold VCASP one fold-cascode V_SG below casp_top
 * casp_top sits near 2.0 V, and the replica at 2.5 uA stands for the w=20u cascode near 50 uA.
@@ -146,9 +150,52 @@ xk2d kp_out kp_mir VDD VDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68
 xk2e bad_p kp_out VDD VDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; second stage
 xk2f bad_p VBNP VSS VSS sg13_hv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; second stage load
 
+* Detect a sagging VREF against a threshold of its own
+* A Brokaw cell holds bandgap near 1.06 V, within 5 mV over the corners. VREF is low once it falls
+* below 0.973 of bandgap (1.03 V) and good again once it rises above bandgap itself.
+xvrq1 brokaw_c1 bandgap brokaw_e VSS npn13G2 ; one unit
+xvrq2a brokaw_c2 bandgap brokaw_e2 VSS npn13G2 ; eight units, V_T ln 8 across R2
+xvrq2b brokaw_c2 bandgap brokaw_e2 VSS npn13G2
+xvrq2c brokaw_c2 bandgap brokaw_e2 VSS npn13G2
+xvrq2d brokaw_c2 bandgap brokaw_e2 VSS npn13G2
+xvrq2e brokaw_c2 bandgap brokaw_e2 VSS npn13G2
+xvrq2f brokaw_c2 bandgap brokaw_e2 VSS npn13G2
+xvrq2g brokaw_c2 bandgap brokaw_e2 VSS npn13G2
+xvrq2h brokaw_c2 bandgap brokaw_e2 VSS npn13G2
+xvrr2 brokaw_e2 brokaw_e VSS rppd w=1u l=103u ; R2, 27k, 2 uA a side
+xvrr1a brokaw_e brokaw_r1a VSS rppd w=1u l=103u ; R1, three R2 and 13k, the flattest bandgap over temperature
+xvrr1b brokaw_r1a brokaw_r1b VSS rppd w=1u l=103u
+xvrr1c brokaw_r1b brokaw_r1c VSS rppd w=1u l=103u
+xvrr1d brokaw_r1c VSS VSS rppd w=1u l=50u
+xvrp1 brokaw_c1 brokaw_c1 VDD VDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; load
+xvrp2 brokaw_c2 brokaw_c1 VDD VDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; load
+xvrpo bandgap brokaw_c2 brokaw_limit VDD sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; drives bandgap
+* The limiter keeps bandgap under 2 V at every corner. Without it the loop also settles with bandgap
+* near VDD and the one-unit npn saturated.
+xvrpl brokaw_limit enable_bar VDD VDD sg13_hv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; limiter, about 14 uA
+xvrcc brokaw_c2 bandgap cap_cmim w=26u l=26u ; 1 pF Miller, the loop rang at ff and -40 C with 0.15 pF to VDD, and it steadies bandgap
+xvrrt bandgap sag_tap VSS rppd w=1u l=13.8u ; 3.6k, the hysteresis
+xvrrb sag_tap VSS VSS rppd w=1u l=67u b=7 ; 140k load
+xvrsw bandgap vref_low sag_tap VSS sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; switch, raises the threshold while VREF is low
+xvrs1 brokaw_start enable_bar VDD VDD sg13_hv_pmos w=0.5u l=100u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; weak pull-up, 0.45 uA
+xvrs2 brokaw_start bandgap VSS VSS sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; lets go once bandgap is up
+xvrs3 brokaw_c2 brokaw_start VSS VSS sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; injector
+xvrs4 brokaw_start enable_bar VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; power-down clamp
+xvrt sag_tail brokaw_c1 VDD VDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 2 uA from the cell
+xvra sag_a VREF sag_tail sag_tail sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; input pair
+xvrb sag_b sag_tap sag_tail sag_tail sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; input pair
+xvrc sag_b sag_b VSS VSS sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; mirror
+xvrd sag_a sag_b VSS VSS sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; mirror
+xvre vref_good sag_a VSS VSS sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; second stage
+xvrf vref_good brokaw_c1 VDD VDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; second stage load
+xvrg vref_good enable_bar VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; power-down clamp, VREF reads low
+xvri1 vref_low vref_good VDD VDD sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; slow edge, so the switch does not kick bandgap
+xvri2 vref_low vref_good VSS VSS sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; slow edge
+
 * Raise BIAS_OK when both checks pass and VREF is present
-xvr1 vref_low enable_bar VDD VDD sg13_hv_pmos w=0.5u l=100u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; weak pull-up, 0.45 uA
-xvr2 vref_low VREF VSS VSS sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; VREF detector, trips at 0.55 to 0.8 V
+* enable_bar also drops BIAS_OK at once at power-down, so the tails turn off with the string bias.
+* It needs no series device above: enable_bar clamps vref_low high, which opens the stack soon after.
+xok7 BIAS_OK enable_bar VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; logic, outpulls the three-high stack while vref_low rises
 xok1 ok_s1 bad_i VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; logic
 xok2 ok_s2 bad_p ok_s1 VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; logic
 xok3 BIAS_OK vref_low ok_s2 VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; logic
@@ -165,7 +212,10 @@ xpd5 VBNP enable_bar VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=
 xpd6 S1_OUT enable_bar VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; switch
 xpd7 S2_OUT enable_bar VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; switch
 xpd8 VCMI enable_bar VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; switch
-xpd9 VCMB enable_bar VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; switch
+* VCMB falls over about a microsecond. When it fell at once, the bases fell while the tails still
+* conducted, dragged the emitters to -0.3 V and left 1.67 V of V_CE at slow_cold.
+xpd9 VCMB enable_bar VSS VSS sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; weak, about 10 uA, so the tails and collectors go first
+xpd12 cmb_out enable_bar VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; switch, VCMB's sink lets go with its source
 xpd10 kp_out enable_bar VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; switch
 
 * Estimate the wire loads
