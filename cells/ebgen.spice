@@ -7,14 +7,26 @@ xvd1 vddd_low VSS VDD VDD sg13_hv_pmos w=0.5u l=100u ng=1 as=0.17p ad=0.17p ps=1
 xvd2 vddd_low VDDD VSS VSS sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; trips near 0.8 V
 xvd3p VDDD_OK vddd_low VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; logic
 xvd3n VDDD_OK vddd_low VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; logic
-xen1p1 enable_bar EN_H VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; logic
-xen1p2 enable_bar VDDD_OK VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; logic
-xen1n1 enable_bar EN_H en_s VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; logic
+xen1p1 enable_bar_now EN_H VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; logic
+xen1p2 enable_bar_now VDDD_OK VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; logic
+xen1n1 enable_bar_now EN_H en_s VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; logic
 xen1n2 en_s VDDD_OK VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; logic
 xen2p1 en_t ENB_H VDD VDD sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; logic
-xen2p2 enable enable_bar en_t VDD sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; logic
-xen2n1 enable ENB_H VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; logic
-xen2n2 enable enable_bar VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; logic
+xen2p2 enable_now enable_bar_now en_t VDD sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; logic
+xen2n1 enable_now ENB_H VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; logic
+xen2n2 enable_now enable_bar_now VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; logic
+
+* Let the string bias go about 2 us after the tails
+* BIAS_OK falls with enable_now and turns the tails and fold sources off at once. The servos, the
+* string sources and VCMB follow once late_off has charged, so the bases never fall under tails that
+* still conduct, which had lifted V_CE at power-down at -40 C and 3.6 V.
+xdl1 late_off enable_now VDD VDD sg13_hv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; about 1 uA
+xdl2 late_off enable_now VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; reset at once, so the bias starts without delay
+xcdl late_off VSS cap_cmim w=26u l=26u ; 1 pF
+xdl3p enable late_off VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; logic
+xdl3n enable late_off VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; logic
+xdl4p enable_bar enable VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; logic
+xdl4n enable_bar enable VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; logic
 
 * Servo I so that the two R_u legs in the core carry 4I at VREF/2, I R_u = VREF/16
 * Three units above the tap and three below give VREF/2.
@@ -188,14 +200,14 @@ xvrc sag_b sag_b VSS VSS sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u 
 xvrd sag_a sag_b VSS VSS sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; mirror
 xvre vref_good sag_a VSS VSS sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; second stage
 xvrf vref_good brokaw_c1 VDD VDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; second stage load
-xvrg vref_good enable_bar VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; power-down clamp, VREF reads low
+xvrg vref_good enable_bar_now VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; power-down clamp, VREF reads low
 xvri1 vref_low vref_good VDD VDD sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; slow edge, so the switch does not kick bandgap
 xvri2 vref_low vref_good VSS VSS sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; slow edge
 
 * Raise BIAS_OK when both checks pass and VREF is present
-* enable_bar also drops BIAS_OK at once at power-down, so the tails turn off with the string bias.
-* It needs no series device above: enable_bar clamps vref_low high, which opens the stack soon after.
-xok7 BIAS_OK enable_bar VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; logic, outpulls the three-high stack while vref_low rises
+* enable_bar_now drops BIAS_OK at once at power-down, so the tails turn off ahead of the string bias.
+* It needs no series device above: enable_bar_now clamps vref_low high, which opens the stack soon after.
+xok7 BIAS_OK enable_bar_now VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; logic, outpulls the three-high stack while vref_low rises
 xok1 ok_s1 bad_i VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; logic
 xok2 ok_s2 bad_p ok_s1 VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; logic
 xok3 BIAS_OK vref_low ok_s2 VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; logic
