@@ -61,7 +61,7 @@ signoff: rtl model gds
 # Each run has its own folder, so the runs go in parallel, the longest benches first. A failed run
 # is logged and the others go on.
 CROSSINGS_CONFIG := crossings/crossings.toml
-CROSSING_BENCHES := vtoi_ac powerup loop_ac conformance testbus ebgen_start ebgen_ac outbuf_ac
+CROSSING_BENCHES := vtoi_ac powerup vref_sag loop_ac conformance testbus ebgen_start ebgen_ac outbuf_ac
 CM_BENCHES := conformance testbus
 CROSSINGS := slow_cold@3.6 fast_hot@3.0 mos_ss_res_bcs_cold mos_ss_res_bcs_hot mos_ff_res_wcs_cold mos_ff_res_wcs_hot
 CM_CROSSINGS := slow_cold_cm_1v0 slow_cold_cm_2v0 fast_hot_cm_1v0 fast_hot_cm_2v0

@@ -6,7 +6,7 @@ import re
 import sys
 from pathlib import Path
 
-BENCHES = ["conformance", "testbus", "vtoi_ac", "loop_ac", "ebgen_start", "ebgen_ac", "outbuf_ac", "powerup"]
+BENCHES = ["conformance", "testbus", "vtoi_ac", "loop_ac", "ebgen_start", "ebgen_ac", "outbuf_ac", "powerup", "vref_sag"]
 CROSSINGS = ["slow_cold@3.6", "fast_hot@3.0", "mos_ss_res_bcs_cold", "mos_ss_res_bcs_hot", "mos_ff_res_wcs_cold",
              "mos_ff_res_wcs_hot", "slow_cold_cm_1v0", "slow_cold_cm_2v0", "fast_hot_cm_1v0", "fast_hot_cm_2v0"]
 NAMES = {"slow_cold@3.6": "slow_cold at 3.6 V", "fast_hot@3.0": "fast_hot at 3.0 V"}
