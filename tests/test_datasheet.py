@@ -68,3 +68,31 @@ def test_run_commit_comes_from_the_model_record(tmp_path):
 def test_missing_model_record_fails(tmp_path):
     with pytest.raises(MeasurementError):
         datasheet.run_commit(tmp_path)
+
+
+def sample_logs(run, amplitudes):
+    for number, amplitude in enumerate(amplitudes, 1):
+        folder = run / "spec" / "conformance" / f"tt_sample_{number}"
+        folder.mkdir(parents=True)
+        (folder / "post.log").write_text(
+            f"conformance_pct = 0.1\namplitude_v = {amplitude}\nzero_cross_deg = {number - 2.0}\n"
+            f"fit_angle_offset_deg = 0.5\nfit_offset_mv = -3\nangle_scale_error_pct = 1.5\n")
+
+
+def test_mismatch_table_counts_the_samples_outside(tmp_path):
+    sample_logs(tmp_path, [1.0, 1.1, 0.95])
+    samples, corner, table = datasheet.mismatch_rst(tmp_path)
+    assert (samples, corner) == (3, "tt")
+    amplitude = next(line for line in table.splitlines() if line.startswith("Amplitude"))
+    assert "2 of 3 outside 0.97 to 1.03 V" in amplitude
+    assert " 1.1 " in amplitude
+    crossing = next(line for line in table.splitlines() if line.startswith("Zero crossing"))
+    assert "2 of 3 outside -0.5 to 0.5 deg" in crossing
+
+
+def test_mismatch_table_refuses_a_short_record(tmp_path):
+    sample_logs(tmp_path, [1.0, 1.1, 0.95])
+    path = tmp_path / "spec" / "conformance" / "tt_sample_2" / "post.log"
+    path.write_text(path.read_text().replace("amplitude_v", "amplitude"))
+    with pytest.raises(MeasurementError, match="short record"):
+        datasheet.mismatch_rst(tmp_path)

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import conformance, toptran
+from . import conformance, spread as mismatch, toptran
 from .fit import MeasurementError, fit_sine, read_columns
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -19,7 +19,7 @@ STARTUP_SHOWN_US = 150
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 # Benches whose deck holds the drawn core, simulated from its extraction
-EXTRACTED = {"conformance", "testbus", "top_tran", "powerup", "loop_ac", "vtoi_ac", "model"}
+EXTRACTED = {"conformance", "testbus", "top_tran", "powerup", "loop_ac", "vtoi_ac", "vref_sag", "model"}
 
 
 @dataclass
@@ -55,15 +55,42 @@ CHARACTERISTICS = [
     Characteristic("Peak network V_CE, whole transient", "top_tran", "peak_vce_v", "V", limit="at most 1.6"),
     Characteristic("Peak network V_CE, power-up with VREF late", "powerup", "peak_vce_v", "V",
                    limit="at most 1.6"),
+    Characteristic("Peak network V_CE, VREF ramped to 0 and back, then a 1 us fall", "vref_sag", "peak_vce_v", "V",
+                   limit="at most 1.6"),
+    Characteristic("VREF detector trip, VREF falling", "vref_sag", "detector_trip_v", "V", 4, limit="1.0 to 1.1"),
+    Characteristic("VREF detector release, VREF rising", "vref_sag", "detector_release_v", "V", 4),
     Characteristic("E_B generator start-up to 1 %", "ebgen_start", "startup_us", "us", limit="at most 20"),
     Characteristic("Amplitude loop phase margin", "loop_ac", "phase_margin_deg", "deg", limit="at least 55"),
+    Characteristic("Control amplifier tail, saturation margin", "loop_ac", "ctrlamp_headroom_v", "V",
+                   limit="at least 0.1"),
     Characteristic("E_B generator and buffer phase margin", "ebgen_ac", "phase_margin_deg", "deg",
                    limit="at least 45"),
     Characteristic("Output buffer phase margin", "outbuf_ac", "phase_margin_deg", "deg", limit="at least 45"),
     Characteristic("V-to-I servo phase margin", "vtoi_ac", "phase_margin_deg", "deg", limit="at least 45"),
     Characteristic("Model against the transistors, conformance curve", "model", "agreement_pct", "%",
                    limit="at most 0.3"),
+    Characteristic("Supply current, transistors, model bench", "model", "transistor_supply_ma", "mA"),
+    Characteristic("Supply current, model, model bench", "model", "model_supply_ma", "mA"),
 ]
+
+
+def mismatch_rst(run):
+    """The untrimmed spread of the sign-off run's mismatch samples, as a table."""
+    names = [figure.name for figure in mismatch.FIGURES]
+    try:
+        corner, folders = mismatch.sample_folders(run)
+        records = [mismatch.read_record(folder / "post.log", names) for folder in folders]
+    except mismatch.SpreadError as error:
+        raise MeasurementError(str(error)) from None
+    rows = []
+    for row in mismatch.spread(records):
+        figure = row["figure"]
+        limits = mismatch.limits_text(figure)
+        rows.append((figure.label[0].upper() + figure.label[1:], figure.unit, number(row["mean"], 3),
+                     number(row["sigma"], 3), number(row["worst"], 3),
+                     f"{row['outside']} of {row['count']} outside {limits}" if limits else ""))
+    table = rst_table(("Figure, untrimmed", "Unit", "Mean", "Sigma", "Worst", "Outside the specification"), rows)
+    return len(records), corner, table
 
 
 def read_figures(folder):
@@ -283,6 +310,7 @@ def write_datasheet(run, sweeps, output, made_by=MADE_BY):
     # Read the sign-off run
     print(f"datasheet: reading the sign-off run in {run}")
     rows = characteristics_table(run)
+    samples, sample_corner, spread_table = mismatch_rst(run)
 
     # Draw the curves
     print("datasheet: drawing the transfer and start-up curves")
@@ -298,6 +326,7 @@ def write_datasheet(run, sweeps, output, made_by=MADE_BY):
         conditions=rst_table(("Condition", "Min", "Typ", "Max", "Unit"), CONDITIONS),
         characteristics=characteristics_rst(rows),
         channels=rst_table(("TSEL", "TBUSP and TBUSN carry", "Series resistance"), CHANNELS),
+        samples=samples, sample_corner=sample_corner, spread=spread_table,
         sweeps=sweep_text)
     (output / "datasheet.rst").write_text(wrap(text))
     print(f"datasheet: wrote {output / 'datasheet.rst'}")
@@ -343,6 +372,17 @@ Characteristics
 The amplitude and the angle scale follow VREF. The amplitude goes as VREF and the angle scale as
 1/VREF, so a bandgap error reaches both one to one.
 
+Mismatch, untrimmed
+-------------------
+
+The same sign-off run simulated {samples} mismatch samples of the conformance bench at {sample_corner},
+with the kit's mismatch models and fixed seeds, and the extracted core. No trim is applied. The kit's
+npn13G2 area spread (10 % an instance) sets most of the spread of the amplitude, the zero crossing
+and the output offset, so an untrimmed die misses the amplitude and zero-crossing limits, which the
+nominal die meets at every corner. Conformance after the four-term fit holds on every sample.
+
+{spread}
+
 Power-up, power-down and test
 -----------------------------
 
@@ -354,7 +394,11 @@ all released. The E_B generator then starts, and BIAS_OK rises once both bias cu
 before READY and must be used only while READY is high.
 
 PD acts without a clock. It stops every current and takes the output to its power-down level, and it
-clears READY at once. A loss of VREF drops BIAS_OK and READY without a clock.
+clears READY at once. The tails and the fold sources turn off first, and the string bias about 2 us
+later. VREF is watched by a detector with its own bandgap threshold, which trips as VREF falls through
+1.0 to 1.1 V and releases about 35 mV higher (see the characteristics). A trip, like a loss of VREF,
+drops BIAS_OK and READY without a clock and turns the tails off, so the network stays within its
+V_CE limit while VREF sags.
 
 With TEST high and READY high, TSEL selects one channel onto the test bus. A new TSEL is taken after
 two equal samples and one clock cycle with every channel off. PD, RST_N and a missing VDDD turn every
