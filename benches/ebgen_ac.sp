@@ -118,12 +118,14 @@ cmn busn 0 10p
 set noaskquit
 echo "running the operating point and the loop gains"
 
-* Find every operating point by a transient with the supplies ramped in 2 us
-* Newton iteration from zero does not converge here, and at slow_cold gmin stepping ends in a dead
-* bias. With the core's reference units and R_u legs as the load, Newton iteration at slow_cold
-* converged to the dead bias from the second AC run on, so it is skipped. A 10 ns step gives the
-* bias of a 2 ns step to within 0.1 mV at a sixth of the cost.
-optran 0 0 0 10n 5u 2u
+* Find every operating point with Newton iteration, gmin and source stepping, then a transient with
+* the supplies ramped in 2 us
+* With the core's reference units and R_u legs as the load, Newton iteration from zero at slow_cold
+* converged to a dead bias from the second AC run on. The transient alone then ended in NaN at slow_cold
+* once the bias let go in two steps at power-down, and all three methods ahead of it give the live bias
+* at every corner, as in ebgen_start. A 10 ns step gives the bias of a 2 ns step to within 0.1 mV at
+* a sixth of the cost.
+optran 1 1 1 10n 5u 2u
 
 * Keep each AC run's operating point, so the bias is read without a run of its own
 option keepopinfo
