@@ -121,8 +121,8 @@ echo "running the operating point and the loop gains"
 * Find every operating point with Newton iteration, gmin and source stepping, then a transient with
 * the supplies ramped in 2 us
 * With the core's reference units and R_u legs as the load, Newton iteration from zero at slow_cold
-* converged to a dead bias from the second AC run on. The transient alone then ended in NaN at slow_cold
-* once the bias let go in two steps at power-down, and all three methods ahead of it give the live bias
+* converged to a dead bias from the second AC run on. The transient alone later ended in NaN at slow_cold,
+* after the power-down changes in ebgen, and all three methods ahead of it give the live bias
 * at every corner, as in ebgen_start. A 10 ns step gives the bias of a 2 ns step to within 0.1 mV at
 * a sixth of the cost.
 optran 1 1 1 10n 5u 2u
