@@ -31,8 +31,9 @@ amplitude loop do in the circuit:
     V(XL, XR)      = -(N - 1) * eb * V(VREF) / 1.2 V * x / 180 deg
 
 The output is given unloaded. Each output pin has ``output_resistance`` in series, and each input pin
-and VREF load the source with ``input_resistance`` and ``vref_resistance``. Alpha goes as 1/T from
-``tfit``, the temperature of the fit, times 1 + ``tc_alpha`` dT + ``tc2_alpha`` dT^2, and
+and VREF load the source with ``input_resistance`` and ``vref_resistance``. Alpha is E_B / V_T with
+E_B = VREF/16, so it goes as V(VREF) / 1.2 V and as 1/T from ``tfit``, the temperature of the fit,
+times 1 + ``tc_alpha`` dT + ``tc2_alpha`` dT^2, and
 ``tc_angle_scale`` and ``tc_amplitude`` scale the angle and the amplitude linearly, where dT is the
 temperature less ``tfit``.
 
@@ -44,7 +45,7 @@ temperature less ``tfit``.
      - Meaning
    * - ``alpha``
      - 2.9
-     - effective E_B / V_T of the network at ``tfit``
+     - effective E_B / V_T of the network at ``tfit`` and VREF = 1.2 V
    * - ``eb``
      - 0.075 V
      - effective E_B of the X string, read on the test bus (channels 1 and 3)
@@ -66,10 +67,16 @@ temperature less ``tfit``.
    * - ``input_resistance``, ``vref_resistance``, ``output_resistance``
      - 80 kOhm, 700 kOhm, 20 Ohm
      - pin loads and output resistance a side
+   * - ``supply_current``, ``tail_supply_current``
+     - 0.9 mA, 0.45 mA
+     - VDD current at ``tfit`` and VREF = 1.2 V, the fixed share and the share that follows I_E
 
 BIAS_OK_L rises to the VDDD level once BIAS_EN is high, VDD and VDDD are up and VREF is above
-``vref_detect``, after an RC start-up of ``bias_tau``. VDDD_OK_L follows the supplies. The model has no
-supply coefficient.
+``vref_detect``, after an RC start-up of ``bias_tau``. VDDD_OK_L follows the supplies. The amplitude
+loop sets I_E = VREF / (R_A eta), where eta is the Y network's output at 90 deg, F(90 deg), so the
+model draws ``supply_current`` + ``tail_supply_current`` V(VREF) / 1.2 V times F(90 deg) at the fit
+over F(90 deg) now, which follows temperature and VREF through alpha. The model has no supply
+coefficient.
 
 Each TE pin closes one channel of the test bus, and a low VDDD_OK opens every channel. Channels 2 and 3
 pass through ``series_resistance`` as well as the switch. On channel 2 the two sides differ on purpose.
@@ -97,7 +104,7 @@ pin itself.
      - VREF
    * - 3
      - TE3
-     - the drop across R_u, ``eb`` V(VREF) / 1.2 V
+     - the drop across the two R_u legs, 8 ``eb`` V(VREF) / 1.2 V
      - VSS
 
 Fitting at each corner
@@ -107,18 +114,22 @@ The model bench (``model`` in ``signoff/tidysine.toml``, ``python3 -m tidysine.m
 each corner. It simulates the analog top with the extracted core (``benches/model_top.sp``, built on
 ``benches/analog_top.inc``) while the angle is held at -100 deg for 10 us and then swept to +100 deg
 and back at 2 deg/us. The mean of the two directions is taken on a 0.5 deg grid. From one run it
-reads the fold output XA - XB, the string ends XL - XR, the drop across R_u and the whole transfer
-OUTP - OUTN.
+reads the fold output XA - XB, the string ends XL - XR, the drop across the R_u legs, the whole
+transfer OUTP - OUTN, the VDD current and the tail current (from the tail's degeneration, calibrated
+by a replica of its resistors in the bench).
 
 The block fit finds alpha, ``angle_scale``, ``angle_offset``, ``amplitude`` and ``output_offset`` by least
 squares of the law against the fold output over +-100 deg, with the pin angle V(INP, INN) and the VREF
 pin as inputs. The effective alpha takes up the V-to-I stage, r_e and self-heating, which an alpha of
 E_B / V_T leaves out. ``eb`` is fitted to XL - XR against the fitted network angle. The pin loads are
 taken from the same run, so that the model divides the bench's 1 kOhm sources and loads its 10 kOhm
-as the circuit does. The model is then run by ngspice over the same angles (``benches/model_law.sp``),
+as the circuit does. Each fold draws I_E/2 for its replica and I_E/2 for each of its two sources, so
+``tail_supply_current`` is three times the measured tail current and ``supply_current`` the rest of
+the VDD current. The model is then run by ngspice over the same angles (``benches/model_law.sp``),
 and both whole transfers go through the four-term fit of ``tidysine/fit.py``. The figure
 ``agreement_pct`` is the largest difference between the two conformance curves over +-90 deg, in % of
-amplitude, and must not exceed 0.3 %.
+amplitude, and must not exceed 0.3 %. The bench also prints ``transistor_supply_ma`` and
+``model_supply_ma``, the VDD current of both over the sweep.
 
 The bench writes ``model_params.json``, with the parameters, figures, corner and commit, and
 ``model_params.inc``, with the ``.model`` line, into its run folder. You run it at one corner with::
@@ -131,8 +142,8 @@ table.
 
 .. include:: model/model_fits.rst
 
-The fits in this table come from the ``make model-fits`` run of ``make datasheet`` at commit
-43ec24d, which ran two fits at a time. Its logs give 63 to 94 s for each transistor sweep and 0.03
+The fits in this table come from a ``make model-fits`` run at commit 3ba9217, which ran two fits at
+a time while other runs shared the machine. Its logs give 63 to 87 s for each transistor sweep and 0.02
 to 0.06 s for each model run.
 
 A dc sweep of the analog top was tried first, at commit 73d5ba6, and dropped. Its points settled short
@@ -211,9 +222,9 @@ Distortion against the triangle's amplitude
 
 The triangle must reach 90 deg of network angle within about a degree, or the output's peaks are
 flattened or folded over, so the distortion is low only in a narrow band of amplitudes. At +-90 deg the
-model comes close to the transistors. The top_tran bench measured -63.7, -51.2 and -55.3 dB at tt,
-slow_cold and fast_hot in the clean-clone CI run of commit ca27e70. The model gives -63.7, -51.2 and
--55.5 dB in the table below.
+model comes close to the transistors. The top_tran bench measured -62.7, -51.9 and -56.7 dB at tt,
+slow_cold and fast_hot in the sign-off run of ``make datasheet`` at commit e29176e. The model gives
+-62.8, -51.9 and -57.0 dB in the table below.
 
 .. include:: model/model_distortion.rst
 
