@@ -227,7 +227,11 @@ phases, and their rows say so.
        replicas kept their current: network V_CE 1.93 V at fast_hot with VREF at 1.0 V, 2.12 V
        for a 1 us fall. The detector tripped at 0.55 to 0.8 V.
      - serious
-     - See "Network V_CE when VREF sags" in the design notes for the fix taken and its figures.
+     - VCMB from a bandgap node, so the string common mode does not follow VREF; a VREF detector
+       with its own bandgap threshold, tripping at about 1.03 V with hysteresis, forces BIAS_OK
+       low; the control amplifier's first stage slews VCTL at about 0.6 V/us; at power-down the
+       tails go before the string bias (design notes, "Network V_CE when VREF sags, fourth
+       attempt").
      - project rows vref_sag_vce (bench vref_sag), peak_vce and powerup_vce
    * - DR30
      - The control amplifier's 1/10 um PMOS pair left its 5 uA tail in triode at every corner.
