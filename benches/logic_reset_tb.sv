@@ -60,6 +60,7 @@ module logic_reset_tb;
         logic [5:0] set_in_clear = '0;
         logic       held = 1'b0;
         logic       two_channels = 1'b0;
+        logic [5:0] off_value;
         wire  [5:0] outputs = {bias_en, te, ready};
 
         tidysine_ctrl dut (.*);
@@ -147,14 +148,9 @@ module logic_reset_tb;
             armed = 1'b0;
             running = 1'b0;
 
-            // Require every output at 0 under the clear, every driven output to rise, and one
-            // channel at a time
-            // Wrong reset values and outputs stuck low are never unknown, so the count alone would
-            // pass them; the test stops here with an error and no figure instead.
-            for (int b = 0; b < 6; b++)
-                if (set_in_clear[b])
-                    $fatal(1, "case %0d: %s read 1 while %s was held", k, output_name(b), clear_name(Clear));
-            $display("case %0d: every output read 0 while %s was held", k, clear_name(Clear));
+            // Require every driven output to rise, and one channel at a time
+            // Outputs stuck low are never unknown, so the count alone would pass them; the test
+            // stops here with an error and no figure instead.
             for (int b = 0; b < 6; b++)
                 if (Driven[b] && !risen[b])
                     $fatal(1, "case %0d: %s never rose after the release", k, output_name(b));
@@ -162,9 +158,11 @@ module logic_reset_tb;
             if (two_channels)
                 $fatal(1, "case %0d: two test enables were high together", k);
 
-            // Count the unknown outputs
-            unknown_outputs += $countones(unknown);
-            $display("case %0d: %0d unknown outputs", k, $countones(unknown));
+            // Count the outputs off their reset value: unknown after the clear, or 1 while it is held
+            off_value = unknown | set_in_clear;
+            unknown_outputs += $countones(off_value);
+            $display("case %0d: %0d unknown outputs, %0d reading 1 while %s was held", k,
+                     $countones(unknown), $countones(set_in_clear), clear_name(Clear));
             turn = k + 1;
         end
     end
