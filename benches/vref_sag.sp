@@ -1,7 +1,8 @@
 tidysine vref_sag: network V_CE while VREF sags to 0 and returns, then falls in 1 us
 .include ../cells/tidysine_analog.spice
-* Backward Euler and a 20 ns step limit: with second-order gear the run stopped on "timestep too
-* small" at the detector's trip or release at tt (31.6 us or 191 us, whatever the step limit).
+* Backward Euler: with second-order gear the run stopped on "timestep too small" at the detector's
+* trip or release at tt (31.6 us or 191 us, whatever the step limit). A 50 ns step limit gives the
+* peaks of a 20 ns one to within 3 mV in two thirds of the time.
 .options method=gear maxord=1 reltol=1e-4
 
 * Supplies and the driver's common mode
@@ -44,7 +45,7 @@ optran 1 0 0 5n 5u 2u
 save v(vref) v(vdd) v(xdut.xblocks.xca) v(xdut.xblocks.xcb) v(xdut.xblocks.yca) v(xdut.xblocks.ycb)
 + v(xdut.xblocks.xe) v(xdut.xblocks.ye) v(xdut.xblocks.bias_ok) v(xdut.xblocks.xebgen.vref_low)
 + v(xdut.xblocks.vctl) v(xdut.xblocks.vsum) v(xdut.xblocks.xcore.xs) v(xdut.xblocks.xebgen.bandgap)
-tran 20n 275u 0 20n
+tran 20n 275u 0 50n
 
 * Network V_CE, the worst collector of each network against its emitters
 let vce_xa = v(xdut.xblocks.xca) - v(xdut.xblocks.xe)
