@@ -186,12 +186,8 @@ xvrpo bandgap brokaw_c2 brokaw_limit VDD sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad
 * near VDD and the one-unit npn saturated.
 xvrpl brokaw_limit enable_bar VDD VDD sg13_hv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; limiter, about 14 uA
 xvrcc brokaw_c2 bandgap cap_cmim w=26u l=26u ; 1 pF Miller, the loop rang at ff and -40 C with 0.15 pF to VDD, and it steadies bandgap
-* The hysteresis divider draws under 4 uA of the limiter's current: at 140k it starved the cell at MOS ss
-* and 125 C, where bandgap fell to 0.91 V.
-xvrrt bandgap sag_mid VSS rppd w=1u l=13.8u ; 3.6k, hysteresis
-xvrrt2 sag_mid sag_tap VSS rppd w=1u l=13.8u ; 3.6k, hysteresis
-xvrrb sag_tap sag_low VSS rppd w=1u l=67u b=7 ; 140k, load
-xvrrb2 sag_low VSS VSS rppd w=1u l=67u b=7 ; 140k, load
+xvrrt bandgap sag_tap VSS rppd w=1u l=13.8u ; 3.6k, the hysteresis
+xvrrb sag_tap VSS VSS rppd w=1u l=67u b=7 ; 140k load
 xvrsw bandgap vref_low sag_tap VSS sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; switch, raises the threshold while VREF is low
 xvrs1 brokaw_start enable_bar VDD VDD sg13_hv_pmos w=0.5u l=100u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; weak pull-up, 0.45 uA
 xvrs2 brokaw_start bandgap VSS VSS sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; lets go once bandgap is up

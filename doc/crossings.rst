@@ -302,16 +302,16 @@ left out.
      - vref_sag_vce 1.26447 V
      - met
 
-Four runs missed:
+Four runs missed, and each is listed in ``signoff/pending``:
 
 * vref_sag at mos_ss_res_bcs_hot reached 1.691 V of network V_CE in the 1 us fall of VREF. The VREF
-  detector's Brokaw cell ran short of current there, so its bandgap sat at 0.913 V, the detector
-  tripped at 0.884 V and VCMB fell with the bandgap. The detector's hysteresis divider now has twice
-  the resistance (commit e9a48fd), and a hand run of the same crossing with it gave bandgap 1.070 V,
-  a trip at 1.038 V and 1.242 V of V_CE, and ebgen_start at mos_ff_res_wcs_cold still started in
-  10.18 us (design notes, The VREF detector's bandgap sagged with MOS slow at 125 C). The other
-  crossing runs in the table were not repeated with that change.
-* ebgen_ac, listed in ``signoff/pending``, at slow_cold with 3.6 V found no operating point ("timestep too small" in its transient),
+  detector's Brokaw cell runs short of current there, so its bandgap sits at 0.913 V, the detector
+  trips at 0.884 V and VCMB falls with the bandgap. A larger current limiter, and in a second attempt
+  a hysteresis divider of twice the resistance, each mended this run in hand runs, but the first
+  stopped ebgen_start's operating point at mos_ff_res_wcs_cold and the second failed four rows of
+  the sign-off at tt and slow_cold, so neither is kept (design notes, The VREF detector's bandgap
+  sagged with MOS slow at 125 C).
+* ebgen_ac at slow_cold with 3.6 V found no operating point ("timestep too small" in its transient),
   and at mos_ff_res_wcs_cold and mos_ff_res_wcs_hot some of its runs settled in a dead bias, so no
   phase margin was printed. The bench finds its operating points by Newton iteration, gmin and source
   stepping ahead of a ramped transient, which the sign-off corners need. With gmin stepping left out,
