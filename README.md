@@ -131,7 +131,7 @@ Aims that are not rows of the specification:
 |---|---|
 | Angle scale error at most 0.5 % at every corner and at 3.0 and 3.6 V | 0.268 % at tt; 0.809 % at slow_cold and 0.545 % at fast_hot, missed. The rest follows the network's E_B/V_T at the temperature extremes (design notes) |
 | Harmonic distortion at most -55 dB | -62.7 dB at tt and -56.7 dB at fast_hot; -51.9 dB at slow_cold, missed with the angle scale |
-| CI at most 25 minutes on 8 cores | 32.6 minutes for the clean-clone run of commit 02244eb, missed, and over the specification's 30 minutes (see below) |
+| CI at most 25 minutes on 8 cores | 19.9 minutes for the clean-clone run of commit 7aabd23 alone on the machine; 32.6 minutes for that of commit 02244eb with hand runs beside it |
 | top_tran at most 5 minutes | 810 s at tt, 854 s at slow_cold and 812 s at fast_hot in run A, missed |
 
 The crossings of the specification's ranges (slow_cold at 3.6 V, fast_hot at 3.0 V, MOS against
@@ -153,14 +153,17 @@ and the E_B generator's servo on its start node by ebgen_startup. Its `signoff r
 signoff/core.toml` (run B) ended in SIGNOFF PASS, with the layout fault caught by LVS.
 
 The commits after it change the reset test so that an output off its reset value is counted in its
-figure (the patched RTL now gives 9 against 0, and the row misses as the fault requires, in a
-`signoff sim` run of the bench on a patched copy), give the vref_sag bench a 50 ns step limit (its
-peaks within 3 mV of the 20 ns runs, in two thirds of the time, in hand runs at the three corners)
-and list its row first, so that the long bench starts earlier. A clean-clone run of commit 0aba984,
-which also held a lighter hysteresis divider in the VREF detector, failed four rows (ebgen_ac at tt,
-loop_ac and ebgen_start at slow_cold) and was stopped; that divider was taken back out, so the final
-commit's circuit is that of run A. No whole CI run was made of the final commit, and the CI time is
-listed in `signoff/pending`.
+figure, give the vref_sag bench a 50 ns step limit and list its row first, so that the long bench
+starts earlier. A clean-clone run of commit 0aba984, which also held a lighter hysteresis divider in
+the VREF detector, failed four rows (ebgen_ac at tt, loop_ac and ebgen_start at slow_cold) and was
+stopped; that divider was taken back out.
+
+`.ci/run` on a clean clone of commit 7aabd23 with an empty HOME, alone on the 8 cores, passed in
+19.9 minutes. Its `signoff run signoff/tidysine.toml` met all 27 rows in 1034 s, caught all four
+planted faults of that configuration (the wrong test-enable reset value by logic_reset among them)
+and ended in SIGNOFF PASS; its `signoff run signoff/core.toml` ended in SIGNOFF PASS with the layout
+fault caught by LVS. Every figure of the table above was printed by it as in run A, except the
+vref_sag peaks, which differ by at most 0.3 mV with the 50 ns step limit.
 
 ## Use
 
