@@ -163,8 +163,9 @@ xk2e bad_p kp_out VDD VDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u
 xk2f bad_p VBNP VSS VSS sg13_hv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; second stage load
 
 * Detect a sagging VREF against a threshold of its own
-* A Brokaw cell holds bandgap near 1.06 V, within 5 mV over the corners. VREF is low once it falls
-* below 0.973 of bandgap (1.03 V) and good again once it rises above bandgap itself.
+* A Brokaw cell holds bandgap near 1.06 V, within 5 mV over the sign-off corners. VREF is low once it
+* falls below 0.973 of bandgap (1.03 V) and good again once it rises above bandgap itself. With MOS ss,
+* bcs passives and 125 C the cell runs short of current and bandgap falls to 0.91 V.
 xvrq1 brokaw_c1 bandgap brokaw_e VSS npn13G2 ; one unit
 xvrq2a brokaw_c2 bandgap brokaw_e2 VSS npn13G2 ; eight units, V_T ln 8 across R2
 xvrq2b brokaw_c2 bandgap brokaw_e2 VSS npn13G2
