@@ -16,7 +16,8 @@ R_deg and the E_B generator's R_u legs) is a unit of one rsil array in the drawn
 common centroid, and the string sources' reference sits in the middle of their row.
 
 The string common mode VCMB comes from a bandgap node, so the network keeps its headroom when VREF
-sags, and a VREF detector with its own bandgap threshold turns the tails off below about 1.03 V.
+sags, and a VREF detector with its own bandgap threshold turns the tails off below about 1.03 V
+at the sign-off corners (0.884 V at the vref_sag crossing listed under Results).
 
 ## Block diagram
 
