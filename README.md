@@ -166,6 +166,14 @@ and ended in SIGNOFF PASS; its `signoff run signoff/core.toml` ended in SIGNOFF 
 fault caught by LVS. Every figure of the table above was printed by it as in run A, except the
 vref_sag peaks, which differ by at most 0.3 mV with the 50 ns step limit.
 
+`.ci/run` on a clean clone of commit b124cc2, whose circuit, benches and tests of the circuit are
+those of commit 7aabd23, passed in 35.7 minutes (234 CPU minutes) alone on the 8 cores, over the
+specification's 30 minutes. Its `signoff run signoff/tidysine.toml` met all 27 rows in 1802 s,
+caught all four planted faults and ended in SIGNOFF PASS, and its `signoff run signoff/core.toml`
+ended in SIGNOFF PASS. Its top_tran sine error, distortion and peak V_CE, and its vref_sag peaks,
+detector trips and releases, equal those of run A to the digits given above. Its other figures were
+not compared.
+
 ## Use
 
 You need the IHP SG13G2 kit in the folder named by `PDK_ROOT`, ngspice 45 with its XSPICE
