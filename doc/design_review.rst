@@ -232,7 +232,8 @@ phases, and their rows say so.
        low; the control amplifier's first stage slews VCTL at about 0.6 V/us; at power-down the
        tails go before the string bias (design notes, "Network V_CE when VREF sags, fourth
        attempt").
-     - project rows vref_sag_vce (bench vref_sag), peak_vce and powerup_vce
+     - project rows vref_sag_vce (bench vref_sag), peak_vce and powerup_vce; the vref_sag
+       crossing at MOS ss, bcs passives and 125 C misses and is open (``doc/crossings.rst``)
    * - DR30
      - The control amplifier's 1/10 um PMOS pair left its 5 uA tail in triode at every corner.
      - serious

@@ -96,15 +96,3 @@ def test_mismatch_table_refuses_a_short_record(tmp_path):
     path.write_text(path.read_text().replace("amplitude_v", "amplitude"))
     with pytest.raises(MeasurementError, match="short record"):
         datasheet.mismatch_rst(tmp_path)
-
-
-def test_trip_band_spans_the_corners():
-    trip = next(item for item in datasheet.CHARACTERISTICS if item.figure == "detector_trip_v")
-    other = datasheet.CHARACTERISTICS[0]
-    rows = [(other, 0.1, 0.2, 0.3), (trip, 1.0291, 1.0333, 1.0335)]
-    assert datasheet.trip_band(rows) == "1.029 to 1.034 V"
-
-
-def test_missing_trip_band_fails():
-    with pytest.raises(MeasurementError, match="no VREF detector trip"):
-        datasheet.trip_band([(datasheet.CHARACTERISTICS[0], 0.1, 0.2, 0.3)])

@@ -298,14 +298,6 @@ def characteristics_rst(rows):
     return rst_table(("Characteristic", "Min", "Typ", "Max", "Unit", "Limit", "Source"), table)
 
 
-def trip_band(rows):
-    """The VREF detector's trip over the corners of the run, as text."""
-    for item, least, _, greatest in rows:
-        if (item.bench, item.figure) == ("vref_sag", "detector_trip_v"):
-            return f"{number(least, item.digits)} to {number(greatest, item.digits)} {item.unit}"
-    raise MeasurementError("the characteristics hold no VREF detector trip")
-
-
 MADE_BY = "``signoff run signoff/tidysine.toml --only spec`` in ``make datasheet``"
 
 
@@ -335,7 +327,7 @@ def write_datasheet(run, sweeps, output, made_by=MADE_BY):
         characteristics=characteristics_rst(rows),
         channels=rst_table(("TSEL", "TBUSP and TBUSN carry", "Series resistance"), CHANNELS),
         samples=samples, sample_corner=sample_corner, spread=spread_table,
-        trip_band=trip_band(rows), sweeps=sweep_text)
+        sweeps=sweep_text)
     (output / "datasheet.rst").write_text(wrap(text))
     print(f"datasheet: wrote {output / 'datasheet.rst'}")
 
@@ -413,14 +405,15 @@ before READY and must be used only while READY is high.
 
 PD acts without a clock. It stops every current and takes the output to its power-down level, and it
 clears READY at once. The tails and the fold sources turn off first, and the string bias about 2 us
-later. VREF is watched by a detector with its own bandgap threshold. At the sign-off corners it trips
-as VREF falls through {trip_band} and releases about 35 mV higher (see the characteristics). A trip,
-like a loss of VREF, drops BIAS_OK and READY without a clock and turns the tails off, and at those
-corners the network stays within its V_CE limit while VREF sags. With slow MOS, best-case passives
-and 125 C, a crossing that the operating conditions allow, the detector's own bandgap sags to 0.913 V.
-The detector then trips only at 0.884 V, below that band, and the network V_CE reaches 1.691 V while
-VREF falls, above its 1.6 V limit. This is an open item of the sign-off (the vref_sag bench of
-``make crossings`` on the circuit of commit e29176e, which is the circuit of the sign-off run).
+later. VREF is watched by a detector with its own bandgap threshold. On the nominal die at the three
+corners it trips as VREF falls within the band that the characteristics give and releases about
+35 mV higher. A trip, like a loss of VREF, drops BIAS_OK and READY without a clock and turns the
+tails off, and at those corners the network stays within its V_CE limit while VREF sags. With slow
+MOS, best-case passives and 125 C, a crossing that the operating conditions allow, the detector's own
+bandgap sags to 0.913 V. The detector then trips only at 0.884 V, below that band, and the network
+V_CE reaches 1.691 V while VREF falls, above its 1.6 V limit. This is an open item of the sign-off
+(extracted core, the vref_sag bench of ``make crossings`` on the circuit of commit e29176e, which is
+the circuit of the sign-off run). The trip's spread over mismatch has not been simulated.
 
 With TEST high and READY high, TSEL selects one channel onto the test bus. A new TSEL is taken after
 two equal samples and one clock cycle with every channel off. PD, RST_N and a missing VDDD turn every

@@ -17,7 +17,7 @@ common centroid, and the string sources' reference sits in the middle of their r
 
 The string common mode VCMB comes from a bandgap node, so the network keeps its headroom when VREF
 sags, and a VREF detector with its own bandgap threshold turns the tails off below about 1.03 V
-at the sign-off corners (0.884 V at the vref_sag crossing listed under Results).
+at the sign-off corners, and lower at the vref_sag crossing that Results lists as missed.
 
 ## Block diagram
 
