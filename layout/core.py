@@ -456,6 +456,22 @@ def main():
     y_tail_vss = unit["gate"][1]
     box(TGO, x_first - 0.4, y_tail - 0.6, x - MOS_GAP + 0.4, y_tail + tail.height + 1.2)
 
+    # The kit's latch-up rule LU.b puts every part of N+Activ outside NWell within 20 um of a substrate tie. The
+    # ring reaches the sinks and the lower parts of the tails, not the tails' drains, so a tie bar runs above the
+    # tail row, clear of their tracks, with stacks every 20 um down to the tails' Metal4 ground.
+    y_tie = tail_tracks.y["YE"] + 1.7
+    x_tie0, x_tie1 = x_first - 0.4, x - MOS_GAP + 0.4
+    tie = (x_tie0, y_tie - 0.5, x_tie1, y_tie + 0.5)
+    box(ACTIV, *tie)
+    box(METAL[1], *tie)
+    contacts(*tie)
+    box(PSD, tie[0] - 0.1, tie[1] - 0.1, tie[2] + 0.1, tie[3] + 0.1)
+    drops = int((x_tie1 - x_tie0 - 2.0) // 20.0) + 1
+    for n in range(drops + 1):
+        x_drop = x_tie0 + 1.0 + n * (x_tie1 - x_tie0 - 2.0) / drops
+        stack(x_drop, y_tie, 1, 4)
+        vwire(4, x_drop, y_tie, y_tail_vss, 0.6)
+
     y_rppd = y_tail + 0.5
     x_rppd = x + 2.0
     bottom_head, top_head = degeneration.pins[0], degeneration.pins[-1]
