@@ -93,6 +93,15 @@ centroid. In run B, which ended in SIGNOFF PASS, the kit's KLayout DRC deck foun
 matched the layout to `cells/core.spice` (131 devices and 19 ports, the shorted dummies dropped), and the planted
 layout fault was caught by LVS.
 
+The layout now also has a substrate tie bar above the tail row, on the tails' Metal4 ground, so
+that every part of N+Activ outside NWell lies within 20 um of a substrate tie, as the kit's
+latch-up rule LU.b asks; the kit's deck tests each Activ shape as a whole, not each part. Run A and
+run B were made before the bar. On the layout of commit 1e3e5be, `signoff run signoff/core.toml
+--only drc,lvs,pex` found no DRC error and matched LVS, the extraction held 6.19 pF of wiring and
+1,725 wire resistors at the same area, a KLayout script kept outside the project that reads LU.b
+and LU.a part by part found no part beyond 20 um, and `signoff sim signoff/core.toml
+core_conformance --corner tt` read 0.0195 %, as in run B.
+
 ![Layout of the core](doc/core_layout.png)
 
 Run A printed these operating figures from top_tran:
