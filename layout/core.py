@@ -291,19 +291,21 @@ class Mos(Device):
                 "gate": (centre, yc), "bottom": y, "top": y + self.height}
 
 
-def ring(x0, y0, x1, y1, implant, width=1.0):
-    """A tie ring of Activ, contacts and Metal1 whose inner edge is the box given."""
-    sides = [(x0 - width, y0 - width, x1 + width, y0), (x0 - width, y1, x1 + width, y1 + width),
-             (x0 - width, y0, x0, y1), (x1, y0, x1 + width, y1)]
-    for side in sides:
-        box(ACTIV, *side)
-        box(METAL[1], *side)
-        contacts(*side)
+def tie(x0, y0, x1, y1, implant):
+    """A tie of Activ, contacts and Metal1 on the box given, inside its implant."""
+    box(ACTIV, x0, y0, x1, y1)
+    box(METAL[1], x0, y0, x1, y1)
+    contacts(x0, y0, x1, y1)
     if implant:
-        box(implant, x0 - width - 0.1, y0 - width - 0.1, x1 + width + 0.1, y0 + 0.1)
-        box(implant, x0 - width - 0.1, y1 - 0.1, x1 + width + 0.1, y1 + width + 0.1)
-        box(implant, x0 - width - 0.1, y0 - width - 0.1, x0 + 0.1, y1 + width + 0.1)
-        box(implant, x1 - 0.1, y0 - width - 0.1, x1 + width + 0.1, y1 + width + 0.1)
+        box(implant, x0 - 0.1, y0 - 0.1, x1 + 0.1, y1 + 0.1)
+
+
+def ring(x0, y0, x1, y1, implant, width=1.0):
+    """A tie ring whose inner edge is the box given."""
+    tie(x0 - width, y0 - width, x1 + width, y0, implant)
+    tie(x0 - width, y1, x1 + width, y1 + width, implant)
+    tie(x0 - width, y0, x0, y1, implant)
+    tie(x1, y0, x1 + width, y1, implant)
 
 
 def array_plan():
@@ -461,11 +463,7 @@ def main():
     # tail row, clear of their tracks, with stacks every 20 um down to the tails' Metal4 ground.
     y_tie = tail_tracks.y["YE"] + 1.7
     x_tie0, x_tie1 = x_first - 0.4, x - MOS_GAP + 0.4
-    tie = (x_tie0, y_tie - 0.5, x_tie1, y_tie + 0.5)
-    box(ACTIV, *tie)
-    box(METAL[1], *tie)
-    contacts(*tie)
-    box(PSD, tie[0] - 0.1, tie[1] - 0.1, tie[2] + 0.1, tie[3] + 0.1)
+    tie(x_tie0, y_tie - 0.5, x_tie1, y_tie + 0.5, PSD)
     drops = int((x_tie1 - x_tie0 - 2.0) // 20.0) + 1
     for n in range(drops + 1):
         x_drop = x_tie0 + 1.0 + n * (x_tie1 - x_tie0 - 2.0) / drops
