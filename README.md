@@ -100,7 +100,10 @@ run B were made before the bar. On the layout of commit 1e3e5be, `signoff run si
 --only drc,lvs,pex` found no DRC error and matched LVS, the extraction held 6.19 pF of wiring and
 1,725 wire resistors at the same area, a KLayout script kept outside the project that reads LU.b
 and LU.a part by part found no part beyond 20 um, and `signoff sim signoff/core.toml
-core_conformance --corner tt` read 0.0195 %, as in run B.
+core_conformance --corner tt` read 0.0195 % on the core extracted with wire resistance, as in run B.
+In the clean-clone CI run of commit f183759, with the bar, `signoff run signoff/tidysine.toml` met
+all 27 rows with the extracted core and its 30 mismatch samples gave the untrimmed spread tabled
+under "Mismatch" to its printed digits; both sign-offs ended in SIGNOFF PASS.
 
 ![Layout of the core](doc/core_layout.png)
 
