@@ -459,8 +459,8 @@ def main():
     box(TGO, x_first - 0.4, y_tail - 0.6, x - MOS_GAP + 0.4, y_tail + tail.height + 1.2)
 
     # The kit's latch-up rule LU.b puts every part of N+Activ outside NWell within 20 um of a substrate tie. The
-    # ring reaches the sinks and the lower parts of the tails, not the tails' drains, so a tie bar runs above the
-    # tail row, clear of their tracks, with stacks every 20 um down to the tails' Metal4 ground.
+    # ring reaches the sinks and the lower parts of the tails, not their upper ends, so a tie bar runs above the
+    # tail row, clear of their tracks, with stacks at most 20 um apart down to the tails' Metal4 ground.
     y_tie = tail_tracks.y["YE"] + 1.7
     x_tie0, x_tie1 = x_first - 0.4, x - MOS_GAP + 0.4
     tie(x_tie0, y_tie - 0.5, x_tie1, y_tie + 0.5, PSD)
